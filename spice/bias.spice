@@ -21,9 +21,5 @@ xp4 VBPK VBPK VDD VDD sg13_lv_pmos w=0.5u l=5u m=10 $ ten reference units, 13 nA
 xp6 VBND VBP VDD VDD sg13_lv_pmos w=1u l=2u $ one load unit, 0.6 uA
 xn6 VBND VBND VSS VSS sg13_lv_nmos w=1u l=2u $ one tail unit of the discriminator
 * DAC line
-xn5 VBPD VBNK VSS VSS sg13_lv_nmos w=0.5u l=5u m=5 $ five tail units: DAC range +/-1250 e- at tt
-xp5a VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ four DAC units
-xp5b VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ DAC unit
-xp5c VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ DAC unit
-xp5d VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ DAC unit
+xn5 VBPD VBNK VSS VSS sg13_lv_nmos w=0.5u l=5u m=5 $ five tail units into the DAC's diode: range +/-1250 e- at tt
 .ends bias

@@ -1,7 +1,14 @@
 * Trim DAC
 .subckt tdac T3 T2 T1 T0 TA TB VDD VSS VBPD
+* bias diode
+* Four units of the array carry the current of the bias line as a diode, so
+* they sit in the same common-centroid array as the sources they set.
+xD1 VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ diode unit
+xD2 VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ diode unit
+xD3 VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ diode unit
+xD4 VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ diode unit
 * unit sources, 40 nA each
-* VBPD comes from a diode of 4 such units at 160 nA; bit = 1 steers its group to TA.
+* bit = 1 steers its group to TA
 * bit 3, 8 units
 xU1 n3 VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ W=0.3 L=10: 2 % sigma(I)/I, small drain charge
 xU2 n3 VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ unit
