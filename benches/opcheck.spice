@@ -10,8 +10,8 @@
 .control
 op
 let base_op = v(xch.csaout)
-let imb = @n.xch.xkrum.xmb.nsg13_lv_nmos[ids]
-let iref_k = abs(@n.xch.xkrum.xref.nsg13_lv_pmos[ids])
+let imb = @n.xch.xkrum.xib.nsg13_lv_nmos[ids]
+let iref_k = abs(@n.xch.xkrum.xlb.nsg13_lv_pmos[ids])
 let mb_share = imb/iref_k
 let half = v(vdd)/2
 

@@ -9,9 +9,9 @@
 * channel as blocks, each loop opened by a probe
 * Each probe is a 0 V source in series with the loop and a 0 A source into
 * its forward side, so the operating point is the closed channel's.
-xbias iref vdd 0 vbp vbpb vbnk vbpk vbnd vbpd bias
+xbias iref vdd 0 vbp vbpb vbnk vbnd vbpd vrk vrin bias
 xcsa in csaout vdd 0 vbp vbpb fb bo cg csa
-xkrum in kin vref vdd 0 vbnk vbpk krum
+xkrum in kin vrk vdd 0 vbnk vrin krum
 xdisc csaout vthr out vdd 0 vbnd ta tb disc
 xtdac t3 t2 t1 t0 ta tb vdd 0 vbpd tdac
 xwin in 0 cap_cmim w=2.58u l=2.58u
@@ -31,8 +31,8 @@ ip_krm 0 kin dc 0 ac {ia_krm}
 * operating point
 op
 let base_op = v(csaout)
-let imb = @n.xkrum.xmb.nsg13_lv_nmos[ids]
-let iref_k = abs(@n.xkrum.xref.nsg13_lv_pmos[ids])
+let imb = @n.xkrum.xib.nsg13_lv_nmos[ids]
+let iref_k = abs(@n.xkrum.xlb.nsg13_lv_pmos[ids])
 let mb_share = imb/iref_k
 let op_ok = abs(mb_share - 1) lt 0.1
 print base_op mb_share op_ok

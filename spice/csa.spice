@@ -8,7 +8,7 @@ xm1 n1 IN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ short channel puts IN at 0.42
 * regulated cascode
 xm2 OUT CG n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ wide, so its gate leaves the booster source headroom at slow_cold
 xm3 BO n1 VSS VSS sg13_lv_nmos w=1u l=2u $ booster; long channel puts n1 at 0.29 V (tt), M1 stays saturated
-xm4 BO vbpbf VDD VDD sg13_lv_pmos w=2u l=2u $ booster source, one booster unit, 0.6 uA; wide for a low Vdsat
+xm4 BO vbpbf VDD VDD sg13_lv_pmos w=4u l=2u $ booster source, one booster unit, 0.6 uA; wide for a low Vdsat at slow_cold
 * load
 xm5 OUT vbpf VDD VDD sg13_lv_pmos w=14u l=2u ng=7 $ 14 load units, 8 uA; long for a low gm against M1's
 * feedback capacitor

@@ -1,0 +1,62 @@
+* Two hits: a small hit after a large one
+.include ../spice/channel.spice
+.include fixture.spice
+
+* channel and its 5 fF digital load
+xch in out vdd 0 iref vthr t3 t2 t1 t0 channel
+xload out 0 cap_cmim w=1.83u l=1.83u
+.param vdd=1.2
+.options reltol=1e-4 method=gear
+
+.include opcheck.spice
+.include calibrate.spice
+
+.control
+* threshold at 1000 e-
+let q20000 = 20*tran2.qv1000
+let q1300 = 1.3*tran2.qv1000
+set vthr_s = "$&tran2.vthr_1000"
+set q20000_s = "$&q20000"
+set q1300_s = "$&q1300"
+alterparam vthr = $vthr_s
+
+* 20000 e- alone: baseline shift after it
+alterparam qv = $q20000_s
+alterparam qv2 = 0
+reset
+save v(xch.csaout) v(out)
+tran 1n 2.4u
+meas tran v_500n find v(xch.csaout) at=600n
+meas tran v_1u find v(xch.csaout) at=1.1u
+meas tran v_2u find v(xch.csaout) at=2.1u
+let shift_500n_e = (tran2.base - v_500n)/tran2.gain_uv_per_e*1e6
+let shift_1u_e = (tran2.base - v_1u)/tran2.gain_uv_per_e*1e6
+let shift_2u_e = (tran2.base - v_2u)/tran2.gain_uv_per_e*1e6
+
+* 1300 e- at 0.5, 1 and 2 us after it
+alterparam qv2 = $q1300_s
+alterparam tinj2 = 600n
+reset
+tran 1n 1.2u
+meas tran out_max_500n max v(out) from=610n to=900n
+alterparam tinj2 = 1.1u
+reset
+tran 1n 1.7u
+meas tran out_max_1u max v(out) from=1.11u to=1.4u
+alterparam tinj2 = 2.1u
+reset
+tran 1n 2.7u
+meas tran out_max_2u max v(out) from=2.11u to=2.4u
+let fires_500n = tran4.out_max_500n gt op1.half
+let fires_1u = tran5.out_max_1u gt op1.half
+let fires_2u = out_max_2u gt op1.half
+
+* figures
+if tran1.op_ok
+  let shift_500n_e = tran3.shift_500n_e
+  let shift_1u_e = tran3.shift_1u_e
+  let shift_2u_e = tran3.shift_2u_e
+  print shift_500n_e shift_1u_e shift_2u_e fires_500n fires_1u fires_2u
+end
+.endc
+.end
