@@ -4,9 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/albpixelfront.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt,slow_cold,slow_hot,fast_cold
 
-.PHONY: typ test unit signoff corners mc headroom clean
+.PHONY: typ test unit signoff corners crossings mc headroom clean
 
 # whole channel at typical
 typ:
@@ -26,13 +25,17 @@ signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# hit, noise and time over threshold at the four corners
+# every transistor row's bench at the four corners: docs/records/corners.md
 corners:
-	$(SIGNOFF) sim $(CONFIG) hit noise tot --corner $(CORNERS)
+	$(PYTHON) -m albpixelfront.records corners
 
-# fixed-seed mismatch run: trim search and DAC linearity, 30 samples
+# the crossings that no locked corner runs: docs/records/crossings.md
+crossings:
+	$(PYTHON) -m albpixelfront.records crossings
+
+# fixed-seed mismatch run, 100 samples at tt: docs/records/mismatch.md
 mc:
-	$(SIGNOFF) sim $(CONFIG) trim dac --corner tt --samples 30
+	$(PYTHON) -m albpixelfront.records mismatch
 
 # operating-point headroom at the corners and at fast devices hot
 headroom:

@@ -1,5 +1,5 @@
 * Channel test fixture
-.param iref=0.5u ileak=10n qv=0 tinj=100n vthr=0.8 qv2=0 tinj2=1.1u
+.param vref=0.6 iref=0.5u ileak=10n qv=0 tinj=100n vthr=0.8 qv2=0 tinj2=1.1u
 .param b3=1 b2=0 b1=0 b0=0
 .param ramp0=1 tramp=10u
 
@@ -8,6 +8,7 @@
 * start-up bench sets ramp0 to zero.
 vdd vdd 0 dc {vdd} pwl(0 {ramp0*vdd} {tramp} {vdd})
 iref vdd iref dc {iref} pwl(0 {ramp0*iref} {tramp} {iref})
+vref vref 0 dc {vref} pwl(0 {ramp0*vref} {tramp} {vref})
 vthr_src vthr 0 dc {vthr} pwl(0 {ramp0*vthr} {tramp} {vthr})
 vt3 t3 0 dc {b3*vdd} pwl(0 {ramp0*b3*vdd} {tramp} {b3*vdd})
 vt2 t2 0 dc {b2*vdd} pwl(0 {ramp0*b2*vdd} {tramp} {b2*vdd})

@@ -3,7 +3,7 @@
 .include fixture.spice
 
 * channel and its 5 fF digital load
-xch in out vdd 0 iref vthr t3 t2 t1 t0 channel
+xch in out vdd 0 iref vref vthr t3 t2 t1 t0 channel
 xload out 0 cap_cmim w=1.83u l=1.83u
 .param vdd=1.2
 .options reltol=1e-4 method=gear

@@ -9,9 +9,9 @@
 * channel as blocks, each loop opened by a probe
 * Each probe is a 0 V source in series with the loop and a 0 A source into
 * its forward side, so the operating point is the closed channel's.
-xbias iref vdd 0 vbp vbpb vbnk vbnd vbpd vrk vrin bias
+xbias iref vdd 0 vbp vbpb vbnk vbnd vbpd bias
 xcsa in csaout vdd 0 vbp vbpb fb bo cg csa
-xkrum in kin vrk vdd 0 vbnk vrin krum
+xkrum in kin vref vdd 0 vbnk krum
 xdisc csaout vthr out vdd 0 vbnd ta tb disc
 xtdac t3 t2 t1 t0 ta tb vdd 0 vbpd tdac
 xwin in 0 cap_cmim w=2.58u l=2.58u

@@ -1,20 +1,19 @@
 * Krummenacher leakage-compensating feedback
-.subckt krum IN OUT VREF VDD VSS VBNK VRIN
+.subckt krum IN OUT VREF VDD VSS VBNK
 * gate followers
-* Matched followers shift both pairs' gates down by one Vgs, so the return
-* pair's tail sits under IN. VREF comes from the bias block's replica of IN,
-* so the tail tracks IN over process and temperature.
-xfa fa VREF VDD VSS sg13_lv_nmos w=1u l=8u $ 8 um2: 1.4 mV offset sigma, which moves the baseline
-xfb fb OUT VDD VSS sg13_lv_nmos w=1u l=8u $ matches xfa; moderate inversion, so its gate charge is bootstrapped
+* Matched followers shift both pairs' gates down by one Vgs.
+xfa fa VREF VDD VSS sg13_lv_nmos w=3u l=3u $ 9 um2: 1.3 mV offset sigma, which moves the baseline
+xfb fb OUT VDD VSS sg13_lv_nmos w=3u l=3u $ matches xfa; moderate inversion, so its gate charge is bootstrapped
 xsa fa VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ five tail units, 125 nA
 xsb fb VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ matches xsa
 * return pair
+* Ma and the compensation device meet at F, which a PMOS diode on IN joins
+* to IN: F sits one Vsg above IN, so Ma's drain stays well above its tail at
+* every corner while its current still reaches IN whole.
 * Ma returns its share of Ik into IN once a hit turns the pair over. Mb
-* dumps into the bias block's replica of IN, so both drains sit at the same
-* level and the pair splits Ik evenly; the integrator below never sees the
-* returned charge.
-xma IN fa tail VSS sg13_lv_nmos w=2u l=1u $ weak inversion at about 12 nA
-xmb VRIN fb tail VSS sg13_lv_nmos w=2u l=1u $ matches xma; its offset sets the return current, not the baseline
+* dumps into VDD, so the integrator below never sees the returned charge.
+xma f fa tail VSS sg13_lv_nmos w=2u l=1u $ weak inversion at about 12 nA
+xmb VDD fb tail VSS sg13_lv_nmos w=2u l=1u $ matches xma; its offset sets the return current, not the baseline
 xtail tail VBNK VSS VSS sg13_lv_nmos w=1u l=5u $ Ik, one tail unit, 25 nA at tt
 * integrator
 * A second pair on the same followers with its own mirror load drives Ckf.
@@ -31,6 +30,8 @@ xckf kf VDD cap_cmim w=18u l=18u $ 0.5 pF
 * compensation gate filter
 xrf kf kg VSS rhigh w=0.5u l=100u $ 300 kohm
 xckg kg VDD cap_cmim w=10u l=10u $ 150 fF: 3.5 MHz, keeps the integrator's noise off the compensation gate
-* compensation device
-xm2 IN kg VDD VDD sg13_lv_pmos w=0.15u l=10u $ W/L 0.015 at 12 to 23 nA: strong inversion, so its noise stays under shot noise
+* compensation device and the diode into IN
+xm2 f kg VDD VDD sg13_lv_pmos w=0.15u l=10u $ W/L 0.015 at 12 to 23 nA: strong inversion, so its noise stays under shot noise
+xpc IN IN f VDD sg13_lv_pmos w=6u l=1u $ diode from F into IN: F at IN plus 0.2 to 0.3 V
+xpb IN VBNK VSS VSS sg13_lv_nmos w=0.15u l=10u $ 2 nA out of IN keeps the diode conducting with no sensor leakage
 .ends krum

@@ -43,6 +43,7 @@ def test_noise_report_fails_on_missing_file(tmp_path, capsys):
 
 HEADROOM = """tran1.op_ok = 1.0000000000e+00
 node in = 0.42
+node krum_f = 0.65
 node krum_tail = 0.20
 node csaout = 0.59
 node output_floor = 0.42

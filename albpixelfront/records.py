@@ -1,0 +1,178 @@
+"""Corner, crossing and mismatch records."""
+
+import argparse
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from .results import ResultsError, margin, read_values
+from .headroom import revision
+
+CODES = 16
+SAMPLE = re.compile(r"sample (\d+)")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+RECORDS = {
+    "corners": {
+        "config": "signoff/albpixelfront.toml",
+        "benches": ["hit", "noise", "tot", "dac", "power", "stab", "startup", "twohit", "headroom"],
+        "corners": "tt,slow_cold,slow_hot,fast_cold",
+        "samples": "0",
+        "about": "Every transistor row's bench at the four locked corners, on the schematic.",
+    },
+    "crossings": {
+        "config": "records/crossings.toml",
+        "benches": ["headroom", "hit", "tot", "twohit", "stab", "startup", "dac"],
+        "corners": None,
+        "samples": "0",
+        "about": "Each block's shortest bench at the crossings of the specification's ranges that no locked corner runs.",
+    },
+    "mismatch": {
+        "config": "signoff/albpixelfront.toml",
+        "benches": ["trim", "dac"],
+        "corners": "tt",
+        "samples": "100",
+        "about": "The fixed-seed mismatch run of the trim search and the DAC at tt, on the schematic.",
+    },
+}
+
+
+class RecordError(RuntimeError):
+    """A record cannot be made."""
+
+
+def load(path, seen=None):
+    """Corners and rows of a configuration, its includes followed."""
+    seen = seen or set()
+    path = Path(path)
+    if path in seen:
+        raise RecordError(f"{path} includes itself")
+    seen.add(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{path}: {error}") from error
+    corners, specs = [], []
+    if "include" in data:
+        corners, specs = load(data["include"], seen)
+    return corners + data.get("corner", []), specs + data.get("spec", [])
+
+
+def simulate(config, benches, corners, samples, folder):
+    command = ["signoff", "sim", config, *benches, "--samples", samples, "--out", str(folder)]
+    if corners:
+        command += ["--corner", corners]
+    print("records: " + " ".join(command), file=sys.stderr, flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    (folder / "sim.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RecordError(f"signoff sim failed with {done.returncode}; see {folder / 'sim.log'}")
+    return command
+
+
+def limit_text(spec):
+    words = [f"{word} {spec[side]:g}" for side, word in (("min", "at least"), ("max", "at most")) if side in spec]
+    return " and ".join(words) or "reported"
+
+
+def value_table(specs, values):
+    """Every figure of every row, met or missed."""
+    lines = ["| row | where | figure | limit | status |", "|---|---|---|---|---|"]
+    missed = 0
+    for spec in specs:
+        for where, value, netlist in values.get(spec["name"], []):
+            if "min" in spec or "max" in spec:
+                met = margin(spec, value) >= 0
+                status = ("met" if met else "missed") + (" (stretch)" if spec.get("stretch") else "")
+                missed += 0 if met or spec.get("stretch") else 1
+            else:
+                status = "reported"
+            lines.append(f"| {spec['name']} | {where} | {value:.4g} {spec.get('unit', '')} | "
+                         f"{limit_text(spec)} | {status}, {netlist} |")
+    return "\n".join(lines), missed
+
+
+def sample_figures(folder, bench):
+    """{sample: {figure: value}} from the run logs of a bench's mismatch samples."""
+    found = {}
+    for log in sorted(Path(folder).glob(f"**/{bench}/*sample_*/run.log")):
+        number = int(log.parent.name.rsplit("_", 1)[-1])
+        figures = {}
+        for line in log.read_text().splitlines():
+            if match := FIGURE.match(line.strip()):
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
+        found[number] = figures
+    return found
+
+
+def mismatch_summary(folder):
+    trim = sample_figures(folder, "trim")
+    dac = sample_figures(folder, "dac")
+    if not trim or not dac:
+        raise RecordError(f"no mismatch samples of trim and dac under {folder}")
+    lines = []
+    complete = {n: f for n, f in trim.items() if {"thr_untrimmed_e", "thr_trimmed_e", "code"} <= set(f)}
+    failed = sorted(set(trim) - set(complete))
+    untrimmed = [f["thr_untrimmed_e"] for f in complete.values()]
+    trimmed = [f["thr_trimmed_e"] for f in complete.values()]
+    edge = sorted(n for n, f in complete.items() if f["code"] in (0, CODES - 1))
+    dnl = {n: f["dnl_max_lsb"] for n, f in dac.items() if "dnl_max_lsb" in f}
+    if len(untrimmed) < 2 or not dnl:
+        raise RecordError("too few complete samples for a summary")
+    worst = max(dnl, key=dnl.get)
+    lines += [
+        "| figure | value |", "|---|---|",
+        f"| trim samples run, complete | {len(trim)}, {len(complete)} |",
+        f"| untrimmed threshold, mean | {statistics.mean(untrimmed):.1f} e- |",
+        f"| untrimmed threshold, sigma | {statistics.stdev(untrimmed):.1f} e- rms |",
+        f"| trimmed threshold, mean | {statistics.mean(trimmed):.1f} e- |",
+        f"| trimmed threshold, sigma | {statistics.stdev(trimmed):.1f} e- rms |",
+        f"| samples at the end of the trim's reach (code 0 or 15) | {len(edge)}: {', '.join(map(str, edge)) or 'none'} |",
+        f"| DAC samples with a DNL figure | {len(dnl)} of {len(dac)} |",
+        f"| worst DNL | {dnl[worst]:.3f} LSB (sample {worst}) |",
+        f"| trim samples without a figure | {', '.join(map(str, failed)) or 'none'} |",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m albpixelfront.records",
+                                     description="Run a record and write docs/records/NAME.md.")
+    parser.add_argument("name", choices=sorted(RECORDS))
+    parser.add_argument("--out", type=Path, default=Path("docs/records"))
+    args = parser.parse_args(argv)
+    record = RECORDS[args.name]
+    folder = Path("build/records") / args.name
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        corners, specs = load(record["config"])
+        names = record["corners"] or ",".join(c["name"] for c in corners[4:])
+        command = simulate(record["config"], record["benches"], names, record["samples"], folder)
+        values = read_values(folder / "spec" / "values.csv")
+        table, missed = value_table(specs, values)
+        summary = mismatch_summary(folder) if args.name == "mismatch" else ""
+    except (RecordError, ResultsError) as error:
+        print(f"records: error: {error}", file=sys.stderr)
+        return 1
+    args.out.mkdir(parents=True, exist_ok=True)
+    target = args.out / f"{args.name}.md"
+    text = (f"# {args.name.capitalize()} record\n\n"
+            f"Generated by `make {args.name}` (`python3 -m albpixelfront.records {args.name}`) "
+            f"on the schematic of commit {revision()}, from `{' '.join(command)}`; do not edit by hand.\n"
+            f"{record['about']} Rows missed: {missed}.\n\n")
+    if summary:
+        text += summary + "\n\n"
+    text += table + "\n"
+    target.write_text(text)
+    print(f"records: wrote {target}, {missed} rows missed", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
