@@ -6,7 +6,7 @@
 * At slow_cold the plain operating point fails and ngspice's transient
 * fallback leaves the CSA output at the rail; a start near the baseline lets
 * Newton converge. The settling check below still judges the result.
-.nodeset v(in)=0.45 v(xch.csaout)=0.6 v(xch.xkrum.kf)=0.6 v(xch.xkrum.kg)=0.6
+.nodeset v(in)=0.45 v(xch.csaout)=0.6 v(xch.xkrum.kf)=0.6 v(xch.xkrum.kg)=0.6 v(xch.xkrum.f)=0.75 v(xch.xkrum.tmr)=1 v(out)=0
 .control
 op
 let base_op = v(xch.csaout)

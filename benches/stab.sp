@@ -11,7 +11,7 @@
 * its forward side, so the operating point is the closed channel's.
 xbias iref vdd 0 vbp vbpb vbnk vbnd vbpd bias
 xcsa in csaout vdd 0 vbp vbpb fb bo cg csa
-xkrum in kin vref vdd 0 vbnk krum
+xkrum in kin vref vdd 0 vbnk out krum
 xdisc csaout vthr out vdd 0 vbnd ta tb disc
 xtdac t3 t2 t1 t0 ta tb vdd 0 vbpd tdac
 xwin in 0 cap_cmim w=2.58u l=2.58u
@@ -19,7 +19,7 @@ xwout csaout 0 cap_cmim w=1.83u l=1.83u
 xwta ta 0 cap_cmim w=1.41u l=1.41u
 xwtb tb 0 cap_cmim w=1.41u l=1.41u
 xload out 0 cap_cmim w=1.83u l=1.83u
-.nodeset v(in)=0.45 v(csaout)=0.6 v(xkrum.kf)=0.6 v(xkrum.kg)=0.6
+.nodeset v(in)=0.45 v(csaout)=0.6 v(xkrum.kf)=0.6 v(xkrum.kg)=0.6 v(xkrum.f)=0.75 v(xkrum.tmr)=1 v(out)=0
 vp_csa fb csaout dc 0 ac {va_csa}
 ip_csa 0 fb dc 0 ac {ia_csa}
 vp_bst cg bo dc 0 ac {va_bst}

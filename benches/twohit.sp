@@ -29,9 +29,9 @@ tran 1n 2.4u
 meas tran v_500n find v(xch.csaout) at=600n
 meas tran v_1u find v(xch.csaout) at=1.1u
 meas tran v_2u find v(xch.csaout) at=2.1u
-let shift_500n_e = (tran2.base - v_500n)/tran2.gain_uv_per_e*1e6
-let shift_1u_e = (tran2.base - v_1u)/tran2.gain_uv_per_e*1e6
-let shift_2u_e = (tran2.base - v_2u)/tran2.gain_uv_per_e*1e6
+let shift_500n_e = abs(tran2.base - v_500n)/tran2.gain_uv_per_e*1e6
+let shift_1u_e = abs(tran2.base - v_1u)/tran2.gain_uv_per_e*1e6
+let shift_2u_e = abs(tran2.base - v_2u)/tran2.gain_uv_per_e*1e6
 
 * 1300 e- at 0.5, 1 and 2 us after it
 alterparam qv2 = $q1300_s

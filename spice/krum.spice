@@ -1,5 +1,5 @@
 * Krummenacher leakage-compensating feedback
-.subckt krum IN OUT VREF VDD VSS VBNK
+.subckt krum IN OUT VREF VDD VSS VBNK HOLD
 * gate followers
 * Matched followers shift both pairs' gates down by one Vgs.
 xfa fa VREF VDD VSS sg13_lv_nmos w=3u l=3u $ 9 um2: 1.3 mV offset sigma, which moves the baseline
@@ -20,10 +20,28 @@ xtail tail VBNK VSS VSS sg13_lv_nmos w=1u l=5u $ Ik, one tail unit, 25 nA at tt
 * It balances at any leakage, so the baseline sits at VREF plus the offset of
 * this pair and the followers.
 xia ia fa itail VSS sg13_lv_nmos w=8u l=2u $ 16 um2: 1 mV offset sigma; wide, so its tail clears the tail source
-xib kf fb itail VSS sg13_lv_nmos w=8u l=2u $ matches xia
-* During a hit the pair discharges KF by its whole tail, which lowers the
-* baseline after the hit; the tail is as small as start-up at slow_cold allows.
+xib kf gb itail VSS sg13_lv_nmos w=8u l=2u $ matches xia
 xit itail VBNK VSS VSS sg13_lv_nmos w=0.16u l=5u $ 4 nA, the tail unit scaled: KF slews 8 mV/us
+* hold during a hit
+* Left alone, a hit turns the integrating pair over and discharges KF by its
+* whole tail, which holds the baseline low for tens of microseconds after the
+* hit. While HOLD (the discriminator's output) is high, Mb's gate is switched
+* from fb to fa, so the pair stays biased and balanced and KF keeps its charge.
+* The hold ends 3 to 10 us after HOLD rises even if HOLD stays high, so a
+* threshold set under the baseline, or a DC analysis, finds the integrator
+* closed as usual.
+xsg gb held fa VSS sg13_lv_nmos w=0.15u l=0.13u $ Mb's gate to fa while held
+xsf gb heldb fb VSS sg13_lv_nmos w=0.15u l=0.13u $ Mb's gate to fb otherwise
+xtp tmr HOLD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ timer reset while HOLD is low
+xts tmr HOLD tmrs VSS sg13_lv_nmos w=0.15u l=0.13u $ timer runs while HOLD is high
+xti tmrs VBNK VSS VSS sg13_lv_nmos w=0.15u l=10u $ about 2 nA into 25 fF: 3 to 10 us to the gate threshold, longer than any hit
+xct tmr VSS cap_cmim w=4u l=4u $ 24 fF timer capacitor
+xna heldb HOLD nand VSS sg13_lv_nmos w=0.15u l=0.13u $ held while HOLD is high and the timer runs
+xnb nand tmr VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
+xpa heldb HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
+xpb2 heldb tmr VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
+xhp held heldb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
+xhn held heldb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
 xla ia ia VDD VDD sg13_lv_pmos w=1u l=8u $ mirror load diode; 8 um2, 0.8 mV offset sigma; narrow, so its Vsg clears 4 UT when hot
 xlb kf ia VDD VDD sg13_lv_pmos w=1u l=8u $ matches xla
 xckf kf VDD cap_cmim w=18u l=18u $ 0.5 pF
