@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/albpixelfront.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff corners crossings mc headroom clean
+.PHONY: typ test unit signoff corners crossings mc spread headroom clean
 
 # whole channel at typical
 typ:
@@ -36,6 +36,10 @@ crossings:
 # fixed-seed mismatch run, 100 samples at tt: docs/records/mismatch.md
 mc:
 	$(PYTHON) -m albpixelfront.records mismatch
+
+# threshold spread by matched group, 20 samples at tt: docs/records/spread.md
+spread:
+	$(PYTHON) -m albpixelfront.records spread
 
 # operating-point headroom at the corners and at fast devices hot
 headroom:

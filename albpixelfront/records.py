@@ -30,6 +30,13 @@ RECORDS = {
         "samples": "0",
         "about": "Each block's shortest bench at the crossings of the specification's ranges that no locked corner runs.",
     },
+    "spread": {
+        "config": "records/spread.toml",
+        "benches": ["spread"],
+        "corners": "tt",
+        "samples": "20",
+        "about": "The threshold's trip point at mid-scale with one matched group mismatched at a time, 20 fixed seeds at tt, on the schematic.",
+    },
     "mismatch": {
         "config": "signoff/albpixelfront.toml",
         "benches": ["trim", "dac"],
@@ -98,7 +105,8 @@ def value_table(specs, values):
 def sample_figures(folder, bench):
     """{sample: {figure: value}} from the run logs of a bench's mismatch samples."""
     found = {}
-    for log in sorted(Path(folder).glob(f"**/{bench}/*sample_*/run.log")):
+    logs = [*Path(folder).glob(f"**/{bench}/*sample_*/run.log"), *Path(folder).glob(f"**/{bench}/*sample_*/command.log")]
+    for log in sorted(logs):
         number = int(log.parent.name.rsplit("_", 1)[-1])
         figures = {}
         for line in log.read_text().splitlines():
@@ -141,6 +149,31 @@ def mismatch_summary(folder):
     return "\n".join(lines)
 
 
+def spread_summary(folder):
+    """Sigma of the trip point for each group, in mV and in electrons at the typical gain."""
+    found = sample_figures(folder, "spread")
+    if len(found) < 2:
+        raise RecordError(f"too few spread samples under {folder}")
+    gains = [f["gain_uv_per_e"] for f in found.values() if "gain_uv_per_e" in f]
+    if not gains:
+        raise RecordError("the spread runs printed no gain")
+    gain = statistics.mean(gains)
+    groups = sorted({name for f in found.values() for name in f if name.startswith("trip_")})
+    sigmas = {}
+    for name in groups:
+        values = [f[name] for f in found.values() if name in f]
+        if len(values) < 2:
+            raise RecordError(f"{name}: fewer than two samples")
+        sigmas[name[5:-3]] = statistics.stdev(values)
+    total = sum(s * s for s in sigmas.values()) ** 0.5
+    lines = [f"Gain of the circuit without mismatch: {gain:.2f} uV/e-, {len(found)} samples.", "",
+             "| group | sigma (mV) | sigma (e-) | share of the variance |", "|---|---|---|---|"]
+    for group, sigma in sorted(sigmas.items(), key=lambda item: -item[1]):
+        lines.append(f"| {group} | {sigma:.3f} | {sigma / gain * 1e3:.0f} | {100 * sigma * sigma / total / total:.0f} % |")
+    lines.append(f"| all groups, added in power | {total:.3f} | {total / gain * 1e3:.0f} | 100 % |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m albpixelfront.records",
                                      description="Run a record and write docs/records/NAME.md.")
@@ -156,7 +189,7 @@ def main(argv=None):
         command = simulate(record["config"], record["benches"], names, record["samples"], folder)
         values = read_values(folder / "spec" / "values.csv")
         table, missed = value_table(specs, values)
-        summary = mismatch_summary(folder) if args.name == "mismatch" else ""
+        summary = {"mismatch": mismatch_summary, "spread": spread_summary}.get(args.name, lambda _: "")(folder)
     except (RecordError, ResultsError) as error:
         print(f"records: error: {error}", file=sys.stderr)
         return 1
