@@ -7,6 +7,11 @@ xD1 VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ diode unit
 xD2 VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ diode unit
 xD3 VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ diode unit
 xD4 VBPD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ diode unit
+* end dummies
+* Drain and source on VDD, gate on the shared poly sheet: the units at the
+* ends of the array see the same neighbours as the others.
+xDUMMY1 VDD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ left end
+xDUMMY2 VDD VBPD VDD VDD sg13_lv_pmos w=0.3u l=10u $ right end
 * unit sources, 40 nA each
 * bit = 1 steers its group to TA
 * bit 3, 8 units
