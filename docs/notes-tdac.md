@@ -16,7 +16,7 @@ falls to -150 mV at code 15 (ff, 1.32 V, 70 C) and -119 mV (ff, 1.08 V,
 70 C). The pair then gives M1 less current than the DAC steers into TA, so
 TA rises until the units starve (TA 1.22 V at 1.32 V). No unit size can
 serve that state. In the states that set the threshold the margins hold:
-at least 104 mV at the trip point of every code and at least 78 mV idle at
+at least 89 mV at the trip point of every code and at least 78 mV idle at
 a 1000 e- threshold (VTHR 25 mV over the baseline), at every locked corner
 and crossing run. No change was made.
 
