@@ -4,15 +4,41 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/albpixelfront.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
+DRAWN := $(filter-out picture,$(DRAWN))
 
-.PHONY: typ test unit signoff corners crossings mc spread headroom clean
+.PHONY: typ test unit signoff layout extract pictures corners crossings mc spread headroom clean
 
 # whole channel at typical
 typ:
 	$(SIGNOFF) sim $(CONFIG) hit noise power --corner tt
 
 # what CI runs
-test: unit signoff
+test: unit layout signoff
+
+# the drawn blocks: build/gds/BLOCK.gds
+layout:
+	@mkdir -p build/gds
+	@for cell in $(DRAWN); do \
+	  echo "layout $$cell"; \
+	  $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; \
+	done
+
+# extraction of the drawn blocks, then hit and noise at tt on the extracted core
+extract: layout
+	@for cell in $(DRAWN); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) hit noise --corner tt --samples 0
+
+# small pictures of the drawn blocks in docs/
+pictures: layout
+	@for cell in $(DRAWN); do \
+	  $(KLAYOUT) -zz -rd cell=$$cell -r layout/picture.py || exit 1; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -46,24 +46,78 @@ its end, the CSA output stays within 1 mV of its baseline at both ends, and
 the trip lies inside the sweep. With this no sweep at tt or slow_cold needed
 the fallback (`signoff sim ... dac --corner tt,slow_cold`).
 
-**Untrimmed spread above the plan.** The 30-sample run gives 447 e- rms
+**Untrimmed spread above the plan.** The 30-sample run gave 447 e- rms
 before trim against the plan's 240 e-, with a mean of about 1340 e- at
-mid-scale (CI run of commit 39339b3). The Krummenacher followers and pair (2 um2 each)
-and the reference-to-tail ratio add to the discriminator's 180 e-. Trim still
-brings the samples to 52 e- rms, but the high end of the spread reaches code 0
-(2200 e- untrimmed), so the DAC's reach upward is about 2.3 sigma. Larger matched
-devices in the Krummenacher cell are the next step.
-
+mid-scale (CI run of commit 39339b3). The single-device Krummenacher tail and
+reference set the baseline through the pair's current ratio, 2 nUT (about
+75 mV) per unit of relative error, and a weak-inversion device of 2.5 um2
+carries about 7 % of current error. Fix: the integrator got a pair of its own
+with a mirror load (below), so no current ratio sets the baseline any more.
+With one matched group mismatched at a time (`make spread`, 20 seeds at tt on
+commit 6647dc0 plus the hold) the groups add to 196 e- rms, the
+discriminator's input pair 149 e- of it; the whole baseline moved 2.3 mV rms
+over 16 seeds of an operating point, against about 9 mV before.
 **VREF window closes with fast devices hot.** With VREF at 0.6 V the
-Krummenacher tail sits 0.218 V under IN at tt and 0.158 V at fast_cold, but
-at ff, 70 C only 0.026 V, so Ma conducts from IN during a hit
-(docs/headroom.md). The spread comes
-from the weak-inversion Vgs of the follower and of Ma, which fall together
-with process and temperature while VREF is fixed: 0.29 to 0.50 V for the
-pair of them between ff, 70 C and ss, 0 C, against a window of about 0.16 V.
-Three remedies were tried on paper and in one sweep of a follower and pair
-alone, a design aid that is not kept (follower in strong inversion, short
-pair, narrow follower at 200 nA): each leaves 0.26 to 0.30 V of spread. The case stays open in signoff/pending; see docs/headroom.md.
+Krummenacher tail sat 0.218 V under IN at tt and 0.158 V at fast_cold, but
+at ff, 70 C only 0.026 V, so Ma conducted from IN during a hit
+(docs/headroom.md of commit 2492541). The weak-inversion Vgs of the follower
+and of Ma and the Vgs of the input device itself fall together with process
+and temperature while VREF is fixed: about 0.21 V of spread against a window
+of about 0.16 V. Three remedies:
+- Follower sizes (first cut, one sweep): 0.26 to 0.30 V of spread remained.
+- A replica of IN in the bias block (the input device at its current
+  density plus a 210 kohm rhigh drop) as the Krummenacher reference. The
+  window held at the four corners and at ff, 70 C, but the crossings of
+  transistors against passives closed it again (ss with bcs resistors left
+  the tail device 12 mV short of saturation, ff with wcs resistors left Ma at
+  its bar), and the replica's own mismatch moved the baseline by 17 mV rms
+  (16 seeds, operating point at tt), 27 mV with a larger replica, which no
+  trim can cover. The baseline reference has to be common to all pixels.
+- Kept: the return device and the compensation device meet at a node F, and
+  a PMOS diode on IN joins F to IN, so F sits one PMOS Vsg above IN and Ma's
+  drain is 0.19 V or more above its tail at every corner and crossing run
+  (krum_window, headroom bench with temperature and supply at both ends).
+  A 2 nA sink on IN keeps the diode conducting without sensor leakage. VREF
+  stays a global reference. TOT(10000 e-) at ff, 70 C is 179 ns at 1.32 V
+  against 182 ns at tt (`signoff sim ... hit tot ... --corner
+  tt,slow_cold,slow_hot,fast_cold` with the tot_fast_hot row, on the
+  commit that adds the hold).
+
+**Integrator on the return pair.** With KF integrating the return pair's
+own Mb, every charge returned also discharged KF, by Q/Ckf (6.4 mV for
+20000 e-), and the baseline ratio rested on a single-device tail and
+reference. Fix: a second, small pair on the same followers, with a PMOS
+mirror load, drives KF; the return pair's Mb dumps into VDD.
+
+**Baseline low after a large hit.** The second review found the CSA output
+6.4 mV (about 290 e-) under its baseline 1 us after a 20000 e- hit at tt. The
+two-hit bench (benches/twohit.sp) prints the shift at 0.5, 1 and 2 us and
+whether a 1300 e- hit there fires. Attempts:
+- Separate integrating pair with a 4 nA tail: 296 to 317 e- at tt, because
+  the pair still turns over during the hit and discharges KF by its tail for
+  the whole time over threshold.
+- Tail of 1 to 2 nA, and the compensation device as two in series for less
+  gm: 145 to 182 e- at tt, and start-up at slow_cold still 402 mV from its
+  end point after 400 us.
+- Integrator tail switched off by OUT: KF still fell 2 to 4 mV, because the
+  mirror node and the pair's tail drifted while the tail was off and took
+  microseconds to come back at nanoamps.
+- Kept: while OUT is high, the integrating pair's Mb gate is switched from
+  fb to fa, so the pair stays biased and balanced and KF keeps its charge. A
+  timer (2 nA into 24 fF) ends the hold 3 to 10 us after OUT rises, so a DC
+  analysis or a threshold under the baseline finds the loop closed as before.
+  Shift at 1 us: 2 to 27 e- at the four corners, 39 and 57 e- at ff, 70 C
+  (1.32 and 1.08 V).
+
+**A port and a node of one name.** The first hold circuit named its internal
+node `hold` beside the port `HOLD`; SPICE names are not case-sensitive, so the
+hold inverter drove the discriminator's output and OUT stuck high after the
+first hit. Fix: the internal nodes are `held` and `heldb`.
+
+**Operating point at slow_cold with the hold.** With the timer and the hold
+gates the plain operating point at slow_cold fell to gmin stepping and
+settled with the CSA output at the rail (base_op 1.08 V), which the benches'
+check caught. Fix: nodesets on F, the timer node and OUT as well.
 
 ## Discriminator and DAC
 
