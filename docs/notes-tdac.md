@@ -49,12 +49,17 @@ of code 12, 80 mV above the baseline, converged only through ngspice's
 transient fallback, and the bench rightly refused the sweep, so dac_dnl and
 dac_range had no figure at slow_cold (`signoff sim
 signoff/albpixelfront.toml dac --corner slow_cold --samples 0`). Units of
-W = 0.4 um (code 12) and 0.5 um (three sweeps) failed the same way, while the
-schematic without dummies converged. At that point TA rides up until the
-units starve, as in the first entry. With the coarse window narrowed to
-+/-45 mV in a scratch copy of benches/dac.sp every sweep converged
-(dnl_max_lsb 0.0465, range_e 1129 e-), but a mismatch sample's trip can lie
-further out. The bench is not part of this block and was not changed.
+W = 0.4 um (code 12) and 0.5 um (three sweeps) failed the same way, and so
+did the extracted layout in the channel (code 13), while the schematic
+without dummies converged. At that start TA rides up until the units
+starve, as in the first entry. In scratch copies of benches/dac.sp a coarse
+window of +/-45 mV, or a coarse sweep starting 20 mV above the previous
+code's trip, brought every sweep of the schematic through (dnl_max_lsb
+0.0465, range_e 1129 e-), but the second still lost codes 9, 10 and 12 of
+the extracted layout, some in the fine sweeps 2.5 mV from the trip. The
+operating point after each `reset` near the trip is fragile at slow_cold
+whatever the window. The bench is not part of this block and was not
+changed.
 
 ## Layout
 
@@ -77,9 +82,9 @@ not cover this wiring inside the DAC.
 the inverter sources to the Metal2 supply were 0.061 um2 against 0.09 um2
 (M1.d). Fix: the pads run 0.2 um further up.
 
-**Metal2 end cover at the VBPD vias.** The tracks under the array ended
-0.035 um past the vias at the gate contacts (M2.c1, 0.05 um). Fix: every
-track runs to the array's edge.
+**Metal2 end cover at the VBPD vias.** The VBPD track ended 0.035 um past
+the vias at the gate contacts (M2.c1, 0.05 um). Fix: the track runs 0.3 um
+past them.
 
 **Buried-layer notch at the well tap.** The nBuLay that ntap1 draws around
 itself and the one that the well generates 1 um inside its edge left a gap
