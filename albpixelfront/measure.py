@@ -192,16 +192,30 @@ def worst(values, minimum=None, maximum=None):
     return float(tied.min())
 
 
+def _halve(turns, low, high, steps):
+    for _ in range(steps):
+        mid = (low + high) / 2
+        if turns(mid):
+            high = mid
+        else:
+            low = mid
+    return low, high
+
+
+def bisect_bracket(turns, low, high, steps):
+    """Last (low, high) of a bisection where turns() is False at low and True at high."""
+    if not turns(high):
+        raise MeasureError(f"does not turn at the upper bound {high:g}")
+    if turns(low):
+        raise MeasureError(f"turns already at the lower bound {low:g}")
+    return _halve(turns, low, high, steps)
+
+
 def bisect_threshold(fires, low, high, steps):
     """Charge where fires() turns True, bracketed by low and high."""
     if not fires(high):
         raise MeasureError(f"does not fire at the upper bound {high:g}")
     if fires(low):
         raise MeasureError(f"fires already at the lower bound {low:g}")
-    for _ in range(steps):
-        mid = (low + high) / 2
-        if fires(mid):
-            high = mid
-        else:
-            low = mid
+    low, high = _halve(fires, low, high, steps)
     return (low + high) / 2

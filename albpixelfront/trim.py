@@ -18,15 +18,26 @@ CODES = 16
 UNTRIMMED = 8                   # 1000: mid-scale
 TARGET_E = 1000.0
 Q_MAX_E = 2500.0
-BISECT_STEPS = 9                # 2500 e / 512: 4.9 e resolution
-NEAR_E = 400.0                  # bracket about a trimmed estimate
-NEAR_STEPS = 8                  # 800 e / 256: 3.1 e resolution
+T_INJ = 10e-9                   # injection edge; every run starts at its operating point
+HIT_STEP = 0.3e-9               # largest time step of a hit
+GAIN_STEP = 0.1e-9              # of the gain run
+QUIET_V = 0.1                   # VTHR over baseline in the gain run
+VTHR_STEPS = 9                  # 0.5 to 1.5 times the target step: 2 e- resolution
+CHECK_E = 50.0                  # bracket of the threshold check about the target
+CHECK_STEPS = 4                 # 100 e / 16: 6 e- resolution
+UNTRIMMED_NEAR_E = 150.0        # bracket about the DC estimate at mid-scale
+UNTRIMMED_STEPS = 6             # 300 e / 64: 4.7 e- resolution
+TRIMMED_NEAR_E = 100.0          # bracket about the estimate at the picked code
+TRIMMED_STEPS = 6               # 200 e / 64: 3.1 e- resolution
+NEAR_E = 400.0                  # fallback bracket about an estimate
+NEAR_STEPS = 8                  # 800 e / 256: 3.1 e- resolution
+BISECT_STEPS = 9                # 2500 e / 512: 4.9 e- resolution
 SWEEP_SPAN = 0.06               # V beyond baseline and vthr: trim range and 3 sigma of offset
 SWEEP_STEP = 2e-3
 FINE_SPAN = 2.5e-3              # V around the coarse trip
 FINE_STEP = 100e-6              # 0.03 LSB, enough to pick a code
+PREDICTED_SPAN = 0.6            # LSB about a predicted trip
 BASELINE_V = 1e-3               # CSA output held during a trip sweep
-GAIN_STEP = 1e-4                # of tstop; charge integral error below 0.1 %
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
             "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -136,20 +147,85 @@ class Bench:
         self.tstop = tstop
         self.e_per_v = None
         self.baseline = None
+        self.vthr = None
+        self.runs = 0
+        self.code = None
+        self.waves = None
+        self.driven = {}
 
     def vec(self, name):
         return self.session.vector(name)
 
-    def transient(self, code, qstep, step=None):
-        self.session.alter(**code_bits(code), qv=qstep)
+    def set(self, code, qv, vthr):
+        """Trim code, injection step and VTHR for the next analysis.
+
+        A new code takes a reset, which re-reads the deck at 0.26 s a time;
+        the injection and VTHR sources are then driven by alter, their deck
+        waveforms at unit parameter scaled to the value.
+        """
+        if code != self.code:
+            self.session.alter(**code_bits(code), qv=1.0, vthr=1.0, tinj=T_INJ)
+            self.code, self.driven = code, {}
+            if self.waves is None:
+                self.waves = {source: self.wave(source) for source in ("vinj", "vthr_src")}
+        self.drive("vinj", qv)
+        self.drive("vthr_src", vthr)
+
+    def wave(self, source):
+        """DC value and PWL points (None without) of a source at unit parameter."""
+        self.session.command(f"let wave_dc = @{source}[dc]")
+        dc = float(self.vec("wave_dc")[0])
+        try:
+            self.session.command(f"let wave_pwl = @{source}[pwl]")
+        except SessionError:
+            return dc, None
+        return dc, self.vec("wave_pwl")
+
+    def drive(self, source, value):
+        if self.driven.get(source) == value:
+            return
+        dc, points = self.waves[source]
+        self.session.command(f"alter {source} dc = {value * dc:.12g}")
+        if points is not None:
+            scaled = points.copy()
+            scaled[1::2] *= value
+            self.session.command(f"alter @{source}[pwl] = [ "
+                                 + " ".join(f"{x:.12g}" for x in scaled) + " ]")
+        self.driven[source] = value
+
+    def operating_point(self, code, vthr):
+        """Baseline at rest; OUT must be low."""
+        self.set(code, 0.0, vthr)
+        self.session.op()
+        self.baseline = float(self.vec("v(xch.csaout)")[0])
+        if self.vec("v(out)")[0] > self.vdd / 2:
+            raise TrimError(f"OUT is high at rest with code {code}")
+        return self.baseline
+
+    def transient(self, code, qv, vthr, step=HIT_STEP):
+        """One hit from the proved operating point: time, OUT and CSA output."""
+        self.set(code, qv, vthr)
         self.session.run_tran(self.tstop, step)
-        return self.vec("time")
+        self.runs += 1
+        time, out, csa = self.vec("time"), self.vec("v(out)"), self.vec("v(xch.csaout)")
+        if abs(self.vec("v(vthr)")[-1] - vthr) > 1e-6:
+            raise TrimError(f"VTHR reads {self.vec('v(vthr)')[-1]:g} V in a run set to {vthr:g} V")
+        drift = abs(csa[0] - self.baseline)
+        if not drift < BASELINE_V or out[0] > self.vdd / 2:
+            raise TrimError(f"code {code}: a transient starts {drift * 1e3:.2f} mV off the "
+                            "baseline or with OUT high, not at the operating point")
+        return time, out, csa
 
     def gain(self, code):
-        """CSA gain in V/e from one injection of about 1000 e."""
+        """CSA gain in V/e from one injection of about 1000 e.
+
+        VTHR sits far over the peak, since a discriminator that fires kicks
+        the CSA output up by several mV, which would read as gain.
+        """
         qstep = TARGET_E * Q_E / C_INJ
-        # fine steps: a coarse first step after the edge breakpoint skews the charge
-        time = self.transient(code, qstep, self.tstop * GAIN_STEP)
+        time, out, csa = self.transient(code, qstep, self.baseline + QUIET_V, GAIN_STEP)
+        if measure.fired(time, out, self.vdd, 0.0, self.tstop):
+            raise TrimError(f"OUT fired in the gain run, VTHR {QUIET_V * 1e3:.0f} mV over the baseline")
         current = self.vec("i(vinj)")
         electrons = abs(measure.integrate(time, current)) / Q_E
         if electrons < 0.1 * TARGET_E:
@@ -161,37 +237,55 @@ class Bench:
         if first == 0:
             raise TrimError("injection starts at t = 0: no baseline before it")
         t_inj = time[first - 1]
-        step = measure.peak_step(time, self.vec("v(xch.csaout)"),
-                                 (0.0, t_inj), (t_inj, self.tstop))
+        step = measure.peak_step(time, csa, (0.0, t_inj), (t_inj, self.tstop))
         gain = step / electrons
         if not gain > 0:
             raise TrimError(f"csaout step {step:g} V: a hit must lift csaout")
         return gain, electrons
 
-    def fires(self, code):
-        def fires_at(electrons):
-            time = self.transient(code, electrons / self.e_per_v)
-            return measure.fired(time, self.vec("v(out)"), self.vdd, 0.0, self.tstop)
-        return fires_at
+    def fires(self, code, vthr, electrons):
+        time, out, _ = self.transient(code, electrons / self.e_per_v, vthr)
+        return measure.fired(time, out, self.vdd, 0.0, self.tstop)
 
-    def threshold(self, code, estimate=None):
-        """Threshold in true electrons by bisection on the injected step.
+    def threshold(self, code, vthr, estimate=None, near=NEAR_E, steps=NEAR_STEPS):
+        """Threshold in true electrons by bisection on the injected charge.
 
         With an estimate the search starts in a bracket about it, and falls
-        back to the whole range where that bracket does not hold.
+        back to a wider one and then to the whole range where that does not hold.
         """
-        fires = self.fires(code)
-        if estimate is not None:
-            low, high = max(0.0, estimate - NEAR_E), min(Q_MAX_E, estimate + NEAR_E)
+        known = {}
+
+        def fires(electrons):
+            # the bracket checks are asked again by the bisection
+            if electrons not in known:
+                known[electrons] = self.fires(code, vthr, electrons)
+            return known[electrons]
+
+        brackets = [(near, steps), (NEAR_E, NEAR_STEPS)] if estimate is not None else []
+        for width, count in brackets:
+            low, high = max(0.0, estimate - width), min(Q_MAX_E, estimate + width)
             if fires(high) and not fires(low):
-                return measure.bisect_threshold(fires, low, high, NEAR_STEPS)
-            progress(f"no bracket about {estimate:.0f} e at code {code}: whole range")
+                return measure.bisect_threshold(fires, low, high, count)
+            progress(f"no bracket of {width:.0f} e about {estimate:.0f} e at code {code}")
         return measure.bisect_threshold(fires, 0.0, Q_MAX_E, BISECT_STEPS)
 
-    def trip(self, code, low, high):
-        """VTHR at which OUT switches at this code, CSA at baseline."""
-        self.session.alter(**code_bits(code), qv=0.0)
+    def trip(self, code, predicted=None, span=None):
+        """VTHR at which OUT switches at this code, CSA at baseline.
+
+        A predicted trip is first looked for in one fine sweep about it; the
+        whole window follows where OUT does not switch inside that sweep.
+        """
+        self.set(code, 0.0, self.vthr)
         # sweep down: OUT rises as in a hit, so any hysteresis acts the same
+        if predicted is not None:
+            self.session.dc("vthr_src", predicted + span, predicted - span, -FINE_STEP)
+            out = self.vec("v(out)")
+            if out[0] < self.vdd / 2 < out[-1]:
+                self.at_baseline(code)
+                return measure.trip_point(self.vec("v-sweep"), out, self.vdd, True)
+            progress(f"code {code}: no trip within {span * 1e3:.1f} mV of {predicted:.4f} V")
+        low = max(0.0, min(self.baseline, self.vthr) - SWEEP_SPAN)
+        high = min(self.vdd, max(self.baseline, self.vthr) + SWEEP_SPAN)
         self.session.dc("vthr_src", high, low, -SWEEP_STEP)
         self.at_baseline(code)
         coarse = measure.trip_point(self.vec("v-sweep"), self.vec("v(out)"), self.vdd, True)
@@ -210,46 +304,103 @@ def progress(text):
     print(f"trim: {text}", file=sys.stderr, flush=True)
 
 
-def trim(bench, vthr, target=TARGET_E):
-    """Figures of one sample, in print order."""
-    bench.session.alter(**code_bits(UNTRIMMED), qv=0.0, vthr=vthr)
-    bench.session.op()
-    baseline = float(bench.vec("v(xch.csaout)")[0])
-    bench.baseline = baseline
-    if bench.vec("v(out)")[0] > bench.vdd / 2:
-        raise TrimError("OUT is high at rest with the untrimmed code")
+def global_threshold(bench, target=TARGET_E):
+    """VTHR at which a hit of target electrons just fires at mid-scale.
+
+    VTHR is bisected with a hit of exactly target electrons (true charge)
+    between half and one and a half times that hit's CSA step over the
+    baseline. The charge threshold at the VTHR found is then bisected as a
+    check, and the DC trip point gives its excess over the DC estimate.
+    Returns VTHR, that threshold and that excess.
+    """
+    baseline = bench.operating_point(UNTRIMMED, bench.vdd)
+    gain, _ = bench.gain(UNTRIMMED)
+    step = gain * target
+
+    def quiet(vthr):
+        return not bench.fires(UNTRIMMED, vthr, target)
+
+    low, high = measure.bisect_bracket(quiet, baseline + 0.5 * step, baseline + 1.5 * step,
+                                       VTHR_STEPS)
+    bench.vthr = (low + high) / 2
+    threshold = measure.bisect_threshold(lambda q: bench.fires(UNTRIMMED, bench.vthr, q),
+                                         target - CHECK_E, target + CHECK_E, CHECK_STEPS)
+    dc_estimate = float(thresholds_e(bench.vthr, bench.trip(UNTRIMMED), gain))
+    return bench.vthr, threshold, threshold - dc_estimate
+
+
+def choose_code(bench, gain, dynamic, trips, target):
+    """Code whose threshold is nearest target, from the trip points of a few codes.
+
+    The top code gives the step per code; the codes about the predicted one
+    are then measured until the nearest has both neighbours measured. While
+    the threshold moves one way with the code, that one is the nearest of all
+    16. Returns the code and the step in electrons.
+    """
+    def estimate(code):
+        return float(thresholds_e(bench.vthr, trips[code], gain)) + dynamic
+
+    top = CODES - 1
+    trips[top] = bench.trip(top)
+    per_code_v = (trips[top] - trips[UNTRIMMED]) / (top - UNTRIMMED)
+    lsb_e = (estimate(top) - estimate(UNTRIMMED)) / (top - UNTRIMMED)
+    if lsb_e == 0:
+        raise TrimError("the threshold does not move with the code")
+    code = int(np.clip(round(UNTRIMMED + (target - estimate(UNTRIMMED)) / lsb_e), 0, top))
+    while True:
+        for near in (code - 1, code, code + 1):
+            if 0 <= near <= top and near not in trips:
+                predicted = trips[UNTRIMMED] + (near - UNTRIMMED) * per_code_v
+                trips[near] = bench.trip(near, predicted, PREDICTED_SPAN * abs(per_code_v))
+        known = sorted(trips)
+        best = known[measure.pick_code([estimate(c) for c in known], target)]
+        if best == code:
+            break
+        code = best
+    steps = np.diff([estimate(c) for c in known]) * np.sign(lsb_e)
+    if np.any(steps <= 0):
+        raise TrimError("code thresholds do not move one way with the code: "
+                        + " ".join(f"{c}:{estimate(c):.0f}" for c in known))
+    return code, abs(lsb_e)
+
+
+def trim(bench, vthr, target=TARGET_E, dynamic=0.0):
+    """Figures of one sample, in print order.
+
+    dynamic is the expected excess of a hit's threshold over its DC estimate
+    at mid-scale, which centres the first search.
+    """
+    baseline = bench.operating_point(UNTRIMMED, vthr)
+    bench.vthr = vthr
     progress(f"baseline {baseline:.4f} V, vthr {vthr:.4f} V")
 
     gain, electrons = bench.gain(UNTRIMMED)
     progress(f"gain {gain * 1e6:.3f} uV/e from {electrons:.0f} e")
 
-    untrimmed = bench.threshold(UNTRIMMED)
-    progress(f"untrimmed threshold {untrimmed:.1f} e")
-
-    low = max(0.0, min(baseline, vthr) - SWEEP_SPAN)
-    high = min(bench.vdd, max(baseline, vthr) + SWEEP_SPAN)
-    trips = np.array([bench.trip(code, low, high) for code in range(CODES)])
-    thresholds = thresholds_e(vthr, trips, gain)
-    progress("code thresholds " + " ".join(f"{t:.0f}" for t in thresholds))
-    _, dnl_max, monotonic = measure.dnl(trips)
+    trips = {UNTRIMMED: bench.trip(UNTRIMMED)}
+    dc_untrimmed = float(thresholds_e(vthr, trips[UNTRIMMED], gain))
+    untrimmed = bench.threshold(UNTRIMMED, vthr, dc_untrimmed + dynamic,
+                                UNTRIMMED_NEAR_E, UNTRIMMED_STEPS)
+    progress(f"untrimmed threshold {untrimmed:.1f} e (DC estimate {dc_untrimmed:.1f} e)")
 
     # A hit fires later than the DC trip point says, since the CSA peak is
     # brief; the sample's own difference at mid-scale corrects every code.
-    dynamic = untrimmed - thresholds[UNTRIMMED]
-    code = measure.pick_code(thresholds + dynamic, target)
-    trimmed = bench.threshold(code, thresholds[code] + dynamic)
-    progress(f"code {code}: {trimmed:.1f} e (estimate {thresholds[code] + dynamic:.1f} e)")
+    own_dynamic = untrimmed - dc_untrimmed
+    code, lsb_e = choose_code(bench, gain, own_dynamic, trips, target)
+    estimates = {c: float(thresholds_e(vthr, trips[c], gain)) + own_dynamic for c in sorted(trips)}
+    progress("code thresholds " + " ".join(f"{c}:{e:.0f}" for c, e in estimates.items()))
+    trimmed = bench.threshold(code, vthr, estimates[code], TRIMMED_NEAR_E, TRIMMED_STEPS)
+    progress(f"code {code}: {trimmed:.1f} e (estimate {estimates[code]:.1f} e)")
 
     return {
         "thr_untrimmed_e": untrimmed,
         "thr_trimmed_e": trimmed,
         "code": code,
         "gain_uv_per_e": gain * 1e6,
-        "dnl_max_lsb": dnl_max,
-        "dynamic_offset_e": dynamic,
-        "trim_lsb_e": abs(thresholds[-1] - thresholds[0]) / (CODES - 1),
-        "monotonic": int(monotonic),
+        "dynamic_offset_e": own_dynamic,
+        "trim_lsb_e": lsb_e,
         "baseline_v": baseline,
+        "vthr_v": vthr,
     }
 
 
@@ -302,26 +453,23 @@ def run(args):
     progress(f"corner {corner}, seed {seed}, vdd {vdd:g} V")
 
     with Session(log=folder / "trim.log") as session:
-        vthr = args.vthr
+        vthr, typical, dynamic = args.vthr, {}, 0.0
         if vthr is None:
             # one VTHR for every sample: 1000 e- at mid-scale in the typical circuit
-            typical = folder / "header_typical.spice"
-            typical.write_text(typical_header(header_text))
-            session.load(build_deck(typical, netlist, channel_text, bench_text,
+            path = folder / "header_typical.spice"
+            path.write_text(typical_header(header_text))
+            session.load(build_deck(path, netlist, channel_text, bench_text,
                                     f"albpixelfront trim, corner {corner}, typical"))
-            vthr = typical_vthr(Bench(session, vdd, tstop))
-            progress(f"vthr {vthr:.5f} V from the typical circuit")
+            bench = Bench(session, vdd, tstop)
+            vthr, threshold, dynamic = global_threshold(bench, args.target)
+            progress(f"vthr {vthr:.5f} V from the typical circuit: threshold {threshold:.1f} e "
+                     f"at mid-scale, {dynamic:.1f} e over its DC estimate ({bench.runs} transients)")
+            typical = {"thr_typical_e": threshold}
         session.load(deck)
-        return trim(Bench(session, vdd, tstop), vthr, args.target)
-
-
-def typical_vthr(bench):
-    """VTHR that puts the threshold at 1000 e- at mid-scale: baseline plus the 1000 e- step."""
-    bench.session.alter(**code_bits(UNTRIMMED), qv=0.0)
-    bench.session.op()
-    baseline = float(bench.vec("v(xch.csaout)")[0])
-    gain, _ = bench.gain(UNTRIMMED)
-    return baseline + gain * TARGET_E
+        bench = Bench(session, vdd, tstop)
+        figures = trim(bench, vthr, args.target, dynamic)
+        progress(f"{bench.runs} transients in the sample")
+        return {**figures, **typical}
 
 
 def main(argv=None):
@@ -329,7 +477,8 @@ def main(argv=None):
         prog="python3 -m albpixelfront.trim",
         description="Trim one mismatch sample; figures on stdout as 'name = number'.")
     parser.add_argument("--vthr", type=spice_number,
-                        help="threshold voltage in V (default: 1000 e- at mid-scale in the typical circuit)")
+                        help="threshold voltage in V (default: the one that puts a 1000 e- hit "
+                             "at the firing edge at mid-scale in the typical circuit)")
     parser.add_argument("--target", type=float, default=TARGET_E,
                         help="trimmed threshold target in electrons")
     parser.add_argument("--channel", type=Path, default=ROOT / "spice" / "channel.spice")

@@ -12,59 +12,101 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 .include calibrate.spice
 
 .control
-* coarse window about the baseline, then 5 mV about each coarse trip
+* trip point of VTHR at each code
 * Every sweep runs down from the idle side (OUT low), whose operating point
-* is the one that the check above proved; a sweep counts only if the CSA
-* output stays at its baseline at both ends and the trip lies inside it.
+* is the one that the check above proved; a sweep counts only if OUT is low
+* at its start and high at its end, the CSA output stays at its baseline at
+* both ends and the trip lies inside it. Codes 0 and 15 come first, from a
+* 2 mV sweep over the baseline's window and a 40 uV sweep over 5 mV about
+* its trip. Every other code takes one 40 uV sweep over 0.6 LSB either side
+* of the previous code's trip plus one LSB, or the two sweeps of the ends
+* where its trip is not inside.
+alterparam qv = 0
+reset
+setplot const
+let trips = vector(16)
+let found = vector(16)*0
 let v_lo = op1.base_op - 0.08
 let v_hi = op1.base_op + 0.08
 set v_lo_s = "$&v_lo"
 set v_hi_s = "$&v_hi"
-
-* trip point of VTHR at each code
-setplot const
-let trips = vector(16)
-let found = vector(16)*0
-let code = 0
-while code lt 16
+let k = 0
+while k lt 16
+  let code = k - 1
+  if k eq 0
+    let code = 0
+  end
+  if k eq 1
+    let code = 15
+  end
   let b3v = floor(code/8)
   let b2v = floor(code/4) - 2*b3v
   let b1v = floor(code/2) - 2*floor(code/4)
   let b0v = code - 2*floor(code/2)
-  alterparam qv = 0
-  alterparam b3 = $&b3v
-  alterparam b2 = $&b2v
-  alterparam b1 = $&b1v
-  alterparam b0 = $&b0v
-  reset
-  dc vthr_src $v_hi_s $v_lo_s -2m
-  let last = length(v(out)) - 1
-  let sound = v(out)[0] lt op1.half and v(out)[last] gt op1.half
-  let sound = sound and abs(v(xch.csaout)[0] - op1.base_op) lt 0.001 and abs(v(xch.csaout)[last] - op1.base_op) lt 0.001
-  if sound
-    meas dc trip_coarse when v(out)=op1.half cross=1
-    let f_lo = trip_coarse - 0.0025
-    let f_hi = trip_coarse + 0.0025
-    set f_lo_s = "$&f_lo"
-    set f_hi_s = "$&f_hi"
-    dc vthr_src $f_hi_s $f_lo_s -40u
+
+  * code on the pins: a DC analysis takes each source's DC value
+  let b3v = b3v*2*op1.half
+  let b2v = b2v*2*op1.half
+  let b1v = b1v*2*op1.half
+  let b0v = b0v*2*op1.half
+  alter vt3 dc = $&b3v
+  alter vt2 dc = $&b2v
+  alter vt1 dc = $&b1v
+  alter vt0 dc = $&b0v
+
+  * one sweep about the predicted trip
+  let done = 0
+  if k gt 1
+    let lsb = (trips[15] - trips[0])/15
+    let p_hi = trips[code - 1] + lsb + 0.6*abs(lsb)
+    let p_lo = trips[code - 1] + lsb - 0.6*abs(lsb)
+    set p_hi_s = "$&p_hi"
+    set p_lo_s = "$&p_lo"
+    dc vthr_src $p_hi_s $p_lo_s -40u
     let last = length(v(out)) - 1
     let sound = v(out)[0] lt op1.half and v(out)[last] gt op1.half
     let sound = sound and abs(v(xch.csaout)[0] - op1.base_op) lt 0.001 and abs(v(xch.csaout)[last] - op1.base_op) lt 0.001
     if sound
       meas dc trip when v(out)=op1.half cross=1
-      if trip gt $f_lo_s and trip lt $f_hi_s
+      if trip gt $p_lo_s and trip lt $p_hi_s
         let trips[code] = trip
         let found[code] = 1
+        let done = 1
       end
     end
   end
-  let code = code + 1
+
+  * coarse window about the baseline, then 5 mV about the coarse trip
+  if done eq 0
+    dc vthr_src $v_hi_s $v_lo_s -2m
+    let last = length(v(out)) - 1
+    let sound = v(out)[0] lt op1.half and v(out)[last] gt op1.half
+    let sound = sound and abs(v(xch.csaout)[0] - op1.base_op) lt 0.001 and abs(v(xch.csaout)[last] - op1.base_op) lt 0.001
+    if sound
+      meas dc trip_coarse when v(out)=op1.half cross=1
+      let f_lo = trip_coarse - 0.0025
+      let f_hi = trip_coarse + 0.0025
+      set f_lo_s = "$&f_lo"
+      set f_hi_s = "$&f_hi"
+      dc vthr_src $f_hi_s $f_lo_s -40u
+      let last = length(v(out)) - 1
+      let sound = v(out)[0] lt op1.half and v(out)[last] gt op1.half
+      let sound = sound and abs(v(xch.csaout)[0] - op1.base_op) lt 0.001 and abs(v(xch.csaout)[last] - op1.base_op) lt 0.001
+      if sound
+        meas dc trip when v(out)=op1.half cross=1
+        if trip gt $f_lo_s and trip lt $f_hi_s
+          let trips[code] = trip
+          let found[code] = 1
+        end
+      end
+    end
+  end
+  let k = k + 1
 end
 print trips
 
 * linearity
-if tran1.op_ok and mean(found) gt 0.99
+if tran1.op_ok and tran2.cal_ok and mean(found) gt 0.99
   let span = trips[15] - trips[0]
   let lsb = span/15
   let steps = trips[1,15] - trips[0,14]

@@ -19,7 +19,7 @@ noise v(xch.csaout) vinj dec 20 100 10g 1
 * every device's share, summed by the post script
 print all > noise_totals.txt
 let enc_unchecked = onoise_total/tran2.gain_uv_per_e*1e6
-if tran1.op_ok
+if tran1.op_ok and tran2.cal_ok
   let enc_e = enc_unchecked
   print enc_e
 end

@@ -6,7 +6,12 @@
 * At slow_cold the plain operating point fails and ngspice's transient
 * fallback leaves the CSA output at the rail; a start near the baseline lets
 * Newton converge. The settling check below still judges the result.
+* Without a start for the discriminator, the first point of a VTHR sweep near
+* the trip, or of a hit, took up to 1500 Newton iterations or gmin stepping;
+* with its idle state (OUT low) it takes about 25.
 .nodeset v(in)=0.45 v(xch.csaout)=0.6 v(xch.xkrum.kf)=0.6 v(xch.xkrum.kg)=0.6
+.nodeset v(xch.xdisc.tail)=0.3 v(xch.ta)={vdd-0.45} v(xch.tb)={vdd-0.55}
+.nodeset v(xch.xdisc.y)={vdd-0.1} v(xch.xdisc.w)=0 v(xch.xdisc.z)={vdd} v(out)=0
 .control
 op
 let base_op = v(xch.csaout)

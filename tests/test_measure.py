@@ -253,3 +253,13 @@ def test_bisect_without_bracket_raises():
         measure.bisect_threshold(lambda q: q > 3000, 0.0, 2500.0, 12)
     with pytest.raises(MeasureError, match="lower"):
         measure.bisect_threshold(lambda q: True, 0.0, 2500.0, 12)
+
+
+def test_bisect_bracket_falling_predicate():
+    # VTHR search: quiet above 0.6123 V, fires below
+    low, high = measure.bisect_bracket(lambda v: v > 0.6123, 0.60, 0.62, 10)
+    assert low < 0.6123 < high and high - low == pytest.approx(0.02 / 1024)
+    with pytest.raises(MeasureError, match="upper"):
+        measure.bisect_bracket(lambda v: v > 0.63, 0.60, 0.62, 10)
+    with pytest.raises(MeasureError, match="lower"):
+        measure.bisect_bracket(lambda v: v > 0.59, 0.60, 0.62, 10)

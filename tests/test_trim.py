@@ -59,6 +59,45 @@ def test_thresholds_from_trips():
     assert np.all(trim.thresholds_e(vthr + 1e-3, trips, gain) > truth)
 
 
+class StubBench:
+    """Trip points from a weight table: 1 mV per unit, falling with the code."""
+
+    def __init__(self, weights, predicted_ok=True):
+        self.weights = np.asarray(weights, dtype=float)
+        self.vthr = 0.62
+        self.swept = []
+        self.predicted_ok = predicted_ok
+
+    def trip(self, code, predicted=None, span=None):
+        self.swept.append(code)
+        trip = 0.6 - 1e-3 * (self.weights[code] - self.weights[8])
+        if predicted is not None:
+            assert abs(trip - predicted) < span or not self.predicted_ok
+        return trip
+
+
+@pytest.mark.parametrize("target", [-400.0, 0.0, 610.0, 975.0, 1000.0, 1290.0, 1900.0, 3000.0])
+def test_choose_code_matches_all_codes(target):
+    gain = 20e-6
+    bench = StubBench(WEIGHTS)
+    trips = {8: bench.trip(8)}
+    code, lsb_e = trim.choose_code(bench, gain, 0.0, trips, target)
+    everything = trim.thresholds_e(bench.vthr, [StubBench(WEIGHTS).trip(c) for c in range(16)], gain)
+    assert code == trim.measure.pick_code(everything, target)
+    assert lsb_e == pytest.approx(1e-3 / gain)
+    # a few codes, never all
+    assert len(set(bench.swept)) <= 6
+
+
+def test_choose_code_refuses_a_code_that_goes_back():
+    weights = WEIGHTS.copy()
+    weights[11] = weights[9] - 0.2           # code 11 under code 9
+    bench = StubBench(weights, predicted_ok=False)
+    trips = {8: bench.trip(8)}
+    with pytest.raises(trim.TrimError, match="one way"):
+        trim.choose_code(bench, 20e-6, 0.0, trips, 1000.0 + 2.6 * 50)
+
+
 def run_trim(tmp_path, *args, library="mos_tt", netlist=TOY / "leaves.spice", seed=1):
     header = tmp_path / "header.spice"
     header.write_text(f"* stand-in sign-off header\n"
@@ -81,6 +120,13 @@ def figures(stdout):
     return {name: float(value) for name, value in found.items()}
 
 
+def toy_prediction(f):
+    """Code and threshold that the toy's weights give from the trim's own figures."""
+    # trim_lsb_e spans codes 8 to 15, which differ by 7 weight units
+    unit_e = f["trim_lsb_e"]
+    return f["thr_untrimmed_e"] - unit_e * (WEIGHTS - 8.4)
+
+
 def test_trim_toy_end_to_end(tmp_path):
     done = run_trim(tmp_path, "--vthr", "0.622")
     assert done.returncode == 0, done.stderr
@@ -89,20 +135,35 @@ def test_trim_toy_end_to_end(tmp_path):
     # core gain 1000: baseline at 1000/1001 of VREF, Q/Cf of 8 fF
     assert f["baseline_v"] == pytest.approx(0.6 * 1000 / 1001, abs=1e-5)
     assert f["gain_uv_per_e"] == pytest.approx(20.03, rel=0.01)
+    assert f["vthr_v"] == vthr
     # code 8 has no trim offset: the threshold is (vthr - baseline) / gain
     gain = f["gain_uv_per_e"] * 1e-6
     assert f["thr_untrimmed_e"] == pytest.approx((vthr - f["baseline_v"]) / gain, rel=0.01)
-    # planted bit-3 error: DNL 1.4 / (15.4 / 15) - 1 at the 7-8 step
-    assert f["dnl_max_lsb"] == pytest.approx(1.4 * 15 / 15.4 - 1, abs=0.01)
-    assert f["monotonic"] == 1
-    # expected code from the toy weights
-    code_e = f["trim_lsb_e"] * 15 / 15.4
-    predicted = f["thr_untrimmed_e"] - code_e * (WEIGHTS - 8.4)
+    predicted = toy_prediction(f)
     code = int(np.argmin(np.abs(predicted - 1000)))
     assert f["code"] == code
     assert f["thr_trimmed_e"] == pytest.approx(predicted[code], rel=0.01)
     assert abs(f["thr_trimmed_e"] - 1000) < 0.6 * f["trim_lsb_e"]
+    assert "thr_typical_e" not in f and "dnl_max_lsb" not in f
     assert (tmp_path / "run" / "trim.sp").exists() and (tmp_path / "run" / "trim.log").exists()
+
+
+def test_trim_toy_across_a_large_msb_step(tmp_path):
+    # bit 3 at 9.4 units: the trip points under code 8 lie 1.4 units off the
+    # line through codes 8 to 15, outside the predicted sweep, so the trim
+    # must find them with whole-window sweeps
+    netlist = tmp_path / "leaves.spice"
+    text = (TOY / "leaves.spice").read_text()
+    netlist.write_text(text.replace("8.4*v(t3)", "9.4*v(t3)").replace("- 8.4m", "- 9.4m"))
+    done = run_trim(tmp_path, "--vthr", "0.622", "--target", "1500", netlist=netlist)
+    assert done.returncode == 0, done.stderr
+    assert "no trip within" in done.stderr
+    f = figures(done.stdout)
+    weights = WEIGHTS + (WEIGHTS >= 8.4)
+    predicted = f["thr_untrimmed_e"] - f["trim_lsb_e"] * (weights - 9.4)
+    code = int(np.argmin(np.abs(predicted - 1500)))
+    assert code < 8 and f["code"] == code
+    assert f["thr_trimmed_e"] == pytest.approx(predicted[code], rel=0.01)
 
 
 def test_trim_default_vthr_is_typical_1000_e(tmp_path):
@@ -112,6 +173,14 @@ def test_trim_default_vthr_is_typical_1000_e(tmp_path):
     assert "from the typical circuit" in done.stderr
     header = (tmp_path / "run" / "header_typical.spice").read_text()
     assert "mos_tt_mismatch" not in header and "mos_tt" in header
+    f = figures(done.stdout)
+    # the charge scan puts the typical circuit's threshold at 1000 e-
+    assert f["thr_typical_e"] == pytest.approx(1000, abs=7)
+    # the toy has no dynamic offset: the DC level of 1000 e- over the baseline
+    (tmp_path / "typical").mkdir()
+    typical = run_trim(tmp_path / "typical", "--vthr", str(f["vthr_v"]))
+    assert typical.returncode == 0, typical.stderr
+    assert figures(typical.stdout)["thr_untrimmed_e"] == pytest.approx(1000, abs=7)
 
 
 def test_typical_header_drops_mismatch_sections():
