@@ -39,20 +39,18 @@ while k lt 16
   if k eq 1
     let code = 15
   end
-  let b3v = floor(code/8)
-  let b2v = floor(code/4) - 2*b3v
-  let b1v = floor(code/2) - 2*floor(code/4)
-  let b0v = code - 2*floor(code/2)
-
-  * code on the pins: a DC analysis takes each source's DC value
-  let b3v = b3v*2*op1.half
-  let b2v = b2v*2*op1.half
-  let b1v = b1v*2*op1.half
-  let b0v = b0v*2*op1.half
-  alter vt3 dc = $&b3v
-  alter vt2 dc = $&b2v
-  alter vt1 dc = $&b1v
-  alter vt0 dc = $&b0v
+  * code on the pins
+  * Without a reset the sources take alter: the DC value for the sweep and
+  * the same level in the waveform, which the operating point checks against.
+  foreach bit 3 2 1 0
+    let weight = floor(exp($bit*ln(2)) + 0.5)
+    let level = (floor(code/weight) - 2*floor(code/(2*weight)))*2*op1.half
+    let wave = @vt{$bit}[pwl]
+    let odd = vector(length(wave)) - 2*floor(vector(length(wave))/2)
+    let wave = wave*(1 - odd) + level*odd
+    alter vt{$bit} dc = $&level
+    alter @vt{$bit}[pwl] = wave
+  end
 
   * one sweep about the predicted trip
   let done = 0
