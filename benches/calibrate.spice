@@ -17,7 +17,7 @@ alterparam qv = 0.0333
 alterparam tinj = 10n
 reset
 save v(xch.csaout) v(out) i(vinj)
-tran 0.1n 210n
+tran 0.2n 210n
 
 * charge until IN has settled back
 meas tran base avg v(xch.csaout) from=0 to=9n

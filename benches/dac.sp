@@ -15,14 +15,15 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 * trip point of VTHR at each code
 * Every sweep runs down from the idle side (OUT low), whose operating point
 * is the one that the check above proved; a sweep counts only if OUT is low
-* at its start and high at its end, the CSA output stays at its baseline at
-* both ends and the trip lies inside it. Codes 0 and 15 come first, from a
+* at its start and high at its end, the CSA output stays within 1 mV of its
+* baseline at every point and the trip lies inside it. Codes 0 and 15 come first, from a
 * 2 mV sweep over the baseline's window and a 40 uV sweep over 5 mV about
-* its trip. Every other code takes one 40 uV sweep over 0.6 LSB either side
+* its trip. Every other code takes one 40 uV sweep over 0.5 LSB either side
 * of the previous code's trip plus one LSB, or the two sweeps of the ends
 * where its trip is not inside.
 alterparam qv = 0
 reset
+
 setplot const
 let trips = vector(16)
 let found = vector(16)*0
@@ -56,14 +57,14 @@ while k lt 16
   let done = 0
   if k gt 1
     let lsb = (trips[15] - trips[0])/15
-    let p_hi = trips[code - 1] + lsb + 0.6*abs(lsb)
-    let p_lo = trips[code - 1] + lsb - 0.6*abs(lsb)
+    let p_hi = trips[code - 1] + lsb + 0.5*abs(lsb)
+    let p_lo = trips[code - 1] + lsb - 0.5*abs(lsb)
     set p_hi_s = "$&p_hi"
     set p_lo_s = "$&p_lo"
     dc vthr_src $p_hi_s $p_lo_s -40u
     let last = length(v(out)) - 1
     let sound = v(out)[0] lt op1.half and v(out)[last] gt op1.half
-    let sound = sound and abs(v(xch.csaout)[0] - op1.base_op) lt 0.001 and abs(v(xch.csaout)[last] - op1.base_op) lt 0.001
+    let sound = sound and vecmax(abs(v(xch.csaout) - op1.base_op)) lt 0.001
     if sound
       meas dc trip when v(out)=op1.half cross=1
       if trip gt $p_lo_s and trip lt $p_hi_s
@@ -79,7 +80,7 @@ while k lt 16
     dc vthr_src $v_hi_s $v_lo_s -2m
     let last = length(v(out)) - 1
     let sound = v(out)[0] lt op1.half and v(out)[last] gt op1.half
-    let sound = sound and abs(v(xch.csaout)[0] - op1.base_op) lt 0.001 and abs(v(xch.csaout)[last] - op1.base_op) lt 0.001
+    let sound = sound and vecmax(abs(v(xch.csaout) - op1.base_op)) lt 0.001
     if sound
       meas dc trip_coarse when v(out)=op1.half cross=1
       let f_lo = trip_coarse - 0.0025
@@ -89,7 +90,7 @@ while k lt 16
       dc vthr_src $f_hi_s $f_lo_s -40u
       let last = length(v(out)) - 1
       let sound = v(out)[0] lt op1.half and v(out)[last] gt op1.half
-      let sound = sound and abs(v(xch.csaout)[0] - op1.base_op) lt 0.001 and abs(v(xch.csaout)[last] - op1.base_op) lt 0.001
+      let sound = sound and vecmax(abs(v(xch.csaout) - op1.base_op)) lt 0.001
       if sound
         meas dc trip when v(out)=op1.half cross=1
         if trip gt $f_lo_s and trip lt $f_hi_s

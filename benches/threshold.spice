@@ -51,7 +51,7 @@ while thr_trial lt 17
   alterparam vthr = $thr_v_s
   alterparam qv = $thr_qv_s
   reset
-  tran 0.1n 90n
+  tran 0.2n 90n
   meas tran thr_out max v(out) from=10n to=90n
   let thr_end = time[length(time) - 1]
   let thr_start = abs(v(xch.csaout)[0] - thr_base) lt 0.001 and v(out)[0] lt thr_level
