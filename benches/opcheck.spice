@@ -9,7 +9,7 @@
 * Without a start for the discriminator, the first point of a VTHR sweep near
 * the trip, or of a hit, took up to 1500 Newton iterations or gmin stepping;
 * with its idle state (OUT low) it takes about 25.
-.nodeset v(in)=0.45 v(xch.csaout)=0.6 v(xch.xkrum.kf)=0.6 v(xch.xkrum.kg)=0.6 v(xch.xkrum.f)=0.75 v(xch.xkrum.tmr)=1
+.nodeset v(in)=0.45 v(xch.csaout)=0.6 v(xch.xkrum.kf)=0.6 v(xch.xkrum.kg)=0.6 v(xch.xkrum.f)=0.75
 .nodeset v(xch.xdisc.tail)=0.3 v(xch.ta)={vdd-0.45} v(xch.tb)={vdd-0.55}
 .nodeset v(xch.xdisc.y)={vdd-0.1} v(xch.xdisc.w)=0 v(xch.xdisc.z)={vdd} v(out)=0
 .control

@@ -19,7 +19,7 @@ xwout csaout 0 cap_cmim w=1.83u l=1.83u
 xwta ta 0 cap_cmim w=1.41u l=1.41u
 xwtb tb 0 cap_cmim w=1.41u l=1.41u
 xload out 0 cap_cmim w=1.83u l=1.83u
-.nodeset v(in)=0.45 v(csaout)=0.6 v(xkrum.kf)=0.6 v(xkrum.kg)=0.6 v(xkrum.f)=0.75 v(xkrum.tmr)=1 v(out)=0
+.nodeset v(in)=0.45 v(csaout)=0.6 v(xkrum.kf)=0.6 v(xkrum.kg)=0.6 v(xkrum.f)=0.75 v(out)=0
 vp_csa fb csaout dc 0 ac {va_csa}
 ip_csa 0 fb dc 0 ac {ia_csa}
 vp_bst cg bo dc 0 ac {va_bst}

@@ -10,15 +10,14 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 
 .include opcheck.spice
 .include calibrate.spice
+.include threshold.spice
 
 .control
-* threshold at 1000 e-
+* charges, VTHR at 1000 e- from the charge scan
 let q20000 = 20*tran2.qv1000
 let q1300 = 1.3*tran2.qv1000
-set vthr_s = "$&tran2.vthr_1000"
 set q20000_s = "$&q20000"
 set q1300_s = "$&q1300"
-alterparam vthr = $vthr_s
 
 * 20000 e- alone: baseline shift after it
 alterparam qv = $q20000_s
@@ -26,6 +25,8 @@ alterparam qv2 = 0
 reset
 save v(xch.csaout) v(out)
 tran 1n 2.4u
+set alone = $curplot
+let full_alone = time[length(time) - 1] gt 2.4u*(1 - 1e-6)
 meas tran v_500n find v(xch.csaout) at=600n
 meas tran v_1u find v(xch.csaout) at=1.1u
 meas tran v_2u find v(xch.csaout) at=2.1u
@@ -38,24 +39,34 @@ alterparam qv2 = $q1300_s
 alterparam tinj2 = 600n
 reset
 tran 1n 1.2u
+set at_500n = $curplot
+let full_500n = time[length(time) - 1] gt 1.2u*(1 - 1e-6)
 meas tran out_max_500n max v(out) from=610n to=900n
 alterparam tinj2 = 1.1u
 reset
 tran 1n 1.7u
+set at_1u = $curplot
+let full_1u = time[length(time) - 1] gt 1.7u*(1 - 1e-6)
 meas tran out_max_1u max v(out) from=1.11u to=1.4u
 alterparam tinj2 = 2.1u
 reset
 tran 1n 2.7u
+let full_2u = time[length(time) - 1] gt 2.7u*(1 - 1e-6)
 meas tran out_max_2u max v(out) from=2.11u to=2.4u
-let fires_500n = tran4.out_max_500n gt op1.half
-let fires_1u = tran5.out_max_1u gt op1.half
+let fires_500n = {$at_500n}.out_max_500n gt op1.half
+let fires_1u = {$at_1u}.out_max_1u gt op1.half
 let fires_2u = out_max_2u gt op1.half
 
 * figures
-if tran1.op_ok
-  let shift_500n_e = tran3.shift_500n_e
-  let shift_1u_e = tran3.shift_1u_e
-  let shift_2u_e = tran3.shift_2u_e
+* A run that stopped short proves nothing either way.
+let ran = thr_ok and {$alone}.full_alone and {$at_500n}.full_500n and {$at_1u}.full_1u and full_2u
+if ran eq 0
+  echo "error: twohit: a run stopped short or the threshold search failed"
+end
+if ran
+  let shift_500n_e = {$alone}.shift_500n_e
+  let shift_1u_e = {$alone}.shift_1u_e
+  let shift_2u_e = {$alone}.shift_2u_e
   print shift_500n_e shift_1u_e shift_2u_e fires_500n fires_1u fires_2u
 end
 .endc

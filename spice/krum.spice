@@ -25,21 +25,17 @@ xit itail VBNK VSS VSS sg13_lv_nmos w=0.16u l=5u $ 4 nA, the tail unit scaled: K
 * hold during a hit
 * Left alone, a hit turns the integrating pair over and discharges KF by its
 * whole tail, which holds the baseline low for tens of microseconds after the
-* hit. While HOLD (the discriminator's output) is high, Mb's gate is switched
-* from fb to fa, so the pair stays biased and balanced and KF keeps its charge.
-* The hold ends 3 to 10 us after HOLD rises even if HOLD stays high, so a
-* threshold set under the baseline, or a DC analysis, finds the integrator
-* closed as usual.
+* hit. While held, Mb's gate is switched from fb to fa, so the pair stays
+* biased and balanced and KF keeps its charge. The hold comes from HOLD (the
+* discriminator's output) through a capacitor that a 2 nA sink discharges: it
+* starts with every hit, ends when HOLD falls, and lapses by itself about
+* 6 us into a HOLD that stays high. A DC analysis sees no hold at all.
 xsg gb held fa VSS sg13_lv_nmos w=0.15u l=0.13u $ Mb's gate to fa while held
 xsf gb heldb fb VSS sg13_lv_nmos w=0.15u l=0.13u $ Mb's gate to fb otherwise
-xtp tmr HOLD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ timer reset while HOLD is low
-xts tmr HOLD tmrs VSS sg13_lv_nmos w=0.15u l=0.13u $ timer runs while HOLD is high
-xti tmrs VBNK VSS VSS sg13_lv_nmos w=0.15u l=10u $ about 2 nA into 25 fF: 3 to 10 us to the gate threshold, longer than any hit
-xct tmr VSS cap_cmim w=4u l=4u $ 24 fF timer capacitor
-xna heldb HOLD nand VSS sg13_lv_nmos w=0.15u l=0.13u $ held while HOLD is high and the timer runs
-xnb nand tmr VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xpa heldb HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
-xpb2 heldb tmr VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum
+xch hold_ac HOLD cap_cmim w=4u l=4u $ 24 fF: couples HOLD's edges
+xti hold_ac VBNK VSS VSS sg13_lv_nmos w=0.15u l=10u $ about 2 nA: 80 mV/us of decay
+xip heldb hold_ac VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
+xin heldb hold_ac VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
 xhp held heldb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 xhn held heldb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
 xla ia ia VDD VDD sg13_lv_pmos w=1u l=8u $ mirror load diode; 8 um2, 0.8 mV offset sigma; narrow, so its Vsg clears 4 UT when hot
