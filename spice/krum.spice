@@ -4,6 +4,12 @@
 * Matched followers shift both pairs' gates down by one Vgs.
 xfa fa VREF VDD VSS sg13_lv_nmos w=3u l=3u $ 9 um2: 1.3 mV offset sigma, which moves the baseline
 xfb fb OUT VDD VSS sg13_lv_nmos w=3u l=3u $ matches xfa; moderate inversion, so its gate charge is bootstrapped
+* Each follower is drawn as two halves crosswise in two rows, a dummy at
+* each end of a row, tied whole to the source beside it.
+xfd1 fa fa fa VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 1 left
+xfd2 fb fb fb VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 1 right
+xfd3 fb fb fb VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 2 left
+xfd4 fa fa fa VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 2 right
 xsa fa VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ five tail units, 125 nA
 xsb fb VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ matches xsa
 * return pair
@@ -21,6 +27,10 @@ xtail tail VBNK VSS VSS sg13_lv_nmos w=1u l=5u $ Ik, one tail unit, 25 nA at tt
 * this pair and the followers.
 xia ia fa itail VSS sg13_lv_nmos w=8u l=2u $ 16 um2: 1 mV offset sigma; wide, so its tail clears the tail source
 xib kf gb itail VSS sg13_lv_nmos w=8u l=2u $ matches xia
+* Drawn as dummy, A, B, B, A, dummy with shared sources. The dummies sit
+* on ia with their gates on the tail, below their sources, so they stay off.
+xid1 ia itail ia VSS sg13_lv_nmos w=4u l=2u $ dummy, left end
+xid2 ia itail ia VSS sg13_lv_nmos w=4u l=2u $ dummy, right end
 xit itail VBNK VSS VSS sg13_lv_nmos w=0.16u l=5u $ 4 nA, the tail unit scaled: KF slews 8 mV/us
 * hold during a hit
 * Left alone, a hit turns the integrating pair over and discharges KF by its
@@ -44,10 +54,10 @@ xhp held heldb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 xhn held heldb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
 xla ia ia VDD VDD sg13_lv_pmos w=1u l=8u $ mirror load diode; 8 um2, 0.8 mV offset sigma; narrow, so its Vsg clears 4 UT when hot
 xlb kf ia VDD VDD sg13_lv_pmos w=1u l=8u $ matches xla
-xckf kf VDD cap_cmim w=18u l=18u $ 0.5 pF
+xckf kf VDD cap_cmim w=20.45u l=15.845u $ 0.5 pF; 324 um2 as 18 x 18 um, shaped to the block
 * compensation gate filter
-xrf kf kg VSS rhigh w=0.5u l=100u $ 300 kohm
-xckg kg VDD cap_cmim w=10u l=10u $ 150 fF: 3.5 MHz, keeps the integrator's noise off the compensation gate
+xrf kf kg VSS rhigh w=0.5u l=16.1u b=5 $ 300 kohm: six 16.1 um stripes, 100 um as drawn by the kit's cell
+xckg kg VDD cap_cmim w=14.73u l=6.79u $ 150 fF: 3.5 MHz, keeps the integrator's noise off the compensation gate; 100 um2 as 10 x 10 um
 * compensation device and the diode into IN
 xm2 f kg VDD VDD sg13_lv_pmos w=0.15u l=10u $ W/L 0.015 at 12 to 23 nA: strong inversion, so its noise stays under shot noise
 xpc IN IN f VDD sg13_lv_pmos w=6u l=1u $ diode from F into IN: F at IN plus 0.2 to 0.3 V
