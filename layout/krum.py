@@ -178,11 +178,13 @@ FA_1, FB_1 = Y_R1 + 0.3, Y_R1 + 1.2      # tracks over row 1
 FB_2, FA_2 = Y_R2 + 0.3, Y_R2 + 1.2      # tracks over row 2
 VREF_LOW, OUT_LOW = Y_R1 - 0.34, Y_R1 - 0.85
 OUT_HIGH, VREF_HIGH = Y_R2 + 1.84, Y_R2 + 2.35
-x_join = {"VREF": X_MAIN - 1.1, "OUT": X_MAIN - 0.5}   # left of the tail bank
+x_join = {"VREF": X_MAIN - 1.5, "OUT": X_MAIN - 0.5}   # left of the tail bank
 for y in (FA_1, FB_1, FB_2, FA_2):
     hline("m2", X_FOLLOW, row1.stripes[-1].right + 0.1, y)
-for y, net in ((VREF_LOW, "VREF"), (OUT_LOW, "OUT"), (OUT_HIGH, "OUT"), (VREF_HIGH, "VREF")):
-    hline("m2", 0, row1.gates[2].center().x + 0.15, y)
+# Each bus runs only as far as its last gate, 0.2 um wide, so that OUT
+# carries little wiring.
+for y, net, last in ((VREF_LOW, "VREF", 1), (OUT_LOW, "OUT", 2), (OUT_HIGH, "OUT", 1), (VREF_HIGH, "VREF", 2)):
+    hline("m2", x_join[net] - 0.15, row1.gates[last].center().x + 0.15, y, width=0.2)
 
 for row, nets, gates, pad_y, inward in (
         (row1, ["fa", "fa", "VDD", "fb", "fb"], ["fa", "VREF", "OUT", "fb"], Y_R1 - 0.34, -1),
@@ -220,8 +222,8 @@ for net, low, high in (("OUT", OUT_LOW, OUT_HIGH), ("VREF", VREF_LOW, VREF_HIGH)
     vline("m3", x, low - 0.15, high + 0.15)
     via(x, low, "m2", "m3")
     via(x, high, "m2", "m3")
-pin("OUT", "m2", 0, OUT_HIGH - 0.1, 0.4, OUT_HIGH + 0.1)
-pin("VREF", "m2", 0, VREF_HIGH - 0.1, 0.4, VREF_HIGH + 0.1)
+pin("OUT", "m3", x_join["OUT"] - 0.15, OUT_LOW + 1.0, x_join["OUT"] + 0.15, OUT_LOW + 1.4)
+pin("VREF", "m3", x_join["VREF"] - 0.15, VREF_LOW + 1.0, x_join["VREF"] + 0.15, VREF_LOW + 1.4)
 
 # ---------------------------------------------------------------- return pair
 # xma and xmb share their source, the tail, turned upright left of the
