@@ -6,15 +6,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-CONFIG = "signoff/albpixelfront.toml"
-FOLDER = Path("build/signoff/albpixelfront.sim.headroom/spec/headroom")
+CONFIG = "signoff/headroom.toml"
+FOLDER = Path("build/signoff/headroom.sim.headroom/spec/headroom")
 # the locked corners, then fast devices hot, which no locked corner covers
 RUNS = [
-    ("tt", 27, ["--corner", "tt"]),
-    ("slow_cold", 0, ["--corner", "slow_cold"]),
-    ("slow_hot", 70, ["--corner", "slow_hot"]),
-    ("fast_cold", 0, ["--corner", "fast_cold"]),
-    ("fast_hot (ff, 1.32 V, 70 C)", 70, ["--corner", "fast_cold", "--at", "temp=70"]),
+    ("tt", 27, ["--corner", "tt", "--at", "temp=27", "--at", "vdd=1.2"]),
+    ("slow_cold", 0, ["--corner", "slow_cold", "--at", "temp=0", "--at", "vdd=1.08"]),
+    ("slow_hot", 70, ["--corner", "slow_hot", "--at", "temp=70", "--at", "vdd=1.08"]),
+    ("fast_cold", 0, ["--corner", "fast_cold", "--at", "temp=0", "--at", "vdd=1.32"]),
+    ("fast_hot (ff, 1.32 V, 70 C)", 70, ["--corner", "fast_cold", "--at", "temp=70", "--at", "vdd=1.32"]),
     ("fast_hot_low (ff, 1.08 V, 70 C)", 70, ["--corner", "fast_cold", "--at", "temp=70", "--at", "vdd=1.08"]),
 ]
 LINE = re.compile(r"^(node|vds|vdss|vgt) (\S+) =\s*(\S*)\s*$")
@@ -92,7 +92,8 @@ def post():
 def simulate(arguments, celsius):
     command = ["signoff", "sim", CONFIG, "headroom", *arguments]
     print("headroom: " + " ".join(command), file=sys.stderr, flush=True)
-    subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
+    # a missed row makes signoff sim exit non-zero; the table shows it in bold
+    subprocess.run(command, check=False, stdout=subprocess.DEVNULL)
     logs = sorted(FOLDER.glob("*/run.log"))
     if len(logs) != 1:
         raise HeadroomError(f"expected one run log under {FOLDER}, found {len(logs)}")

@@ -15,9 +15,8 @@
 .control
 op
 let base_op = v(xch.csaout)
-let imb = @n.xch.xkrum.xib.nsg13_lv_nmos[ids]
-let iref_k = abs(@n.xch.xkrum.xlb.nsg13_lv_pmos[ids])
-let mb_share = imb/iref_k
+* integrating pair balanced: its gates within 20 mV, a few sigma of offset
+let pair_mv = abs(v(xch.xkrum.fa) - v(xch.xkrum.fb))*1e3
 let half = v(vdd)/2
 
 * settling from the operating point
@@ -29,6 +28,6 @@ meas tran kf_b find v(xch.xkrum.kf) at=3u
 meas tran out_idle max v(out) from=1u to=3u
 let base_drift_mv = abs(base_settled - op1.base_op)*1e3
 let kf_drift_mv_per_us = abs(kf_b - kf_a)/2*1e3
-let op_ok = base_drift_mv lt 1 and kf_drift_mv_per_us lt 0.1 and abs(op1.mb_share - 1) lt 0.1 and out_idle lt op1.half
-print op1.base_op op1.mb_share base_drift_mv kf_drift_mv_per_us op_ok
+let op_ok = base_drift_mv lt 1 and kf_drift_mv_per_us lt 0.1 and op1.pair_mv lt 20 and out_idle lt op1.half
+print op1.base_op op1.pair_mv base_drift_mv kf_drift_mv_per_us op_ok
 .endc

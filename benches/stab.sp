@@ -31,11 +31,9 @@ ip_krm 0 kin dc 0 ac {ia_krm}
 * operating point
 op
 let base_op = v(csaout)
-let imb = @n.xkrum.xib.nsg13_lv_nmos[ids]
-let iref_k = abs(@n.xkrum.xlb.nsg13_lv_pmos[ids])
-let mb_share = imb/iref_k
-let op_ok = abs(mb_share - 1) lt 0.1
-print base_op mb_share op_ok
+let pair_mv = abs(v(xkrum.fa) - v(xkrum.fb))*1e3
+let op_ok = pair_mv lt 20
+print base_op pair_mv op_ok
 
 * charge amplifier loop, opened at the feedback capacitor
 alterparam va_csa = 1
