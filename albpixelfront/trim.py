@@ -141,8 +141,9 @@ def thresholds_e(vthr, trips, gain_v_per_e):
 class Bench:
     """The trim bench in one session."""
 
-    def __init__(self, session, vdd, tstop):
+    def __init__(self, session, vdd, tstop, deck=None):
         self.session = session
+        self.deck = deck
         self.vdd = vdd
         self.tstop = tstop
         self.e_per_v = None
@@ -194,13 +195,42 @@ class Bench:
         self.driven[source] = value
 
     def operating_point(self, code, vthr):
-        """Baseline at rest; OUT must be low."""
-        self.set(code, 0.0, vthr)
-        self.session.op()
+        """Baseline at rest, and whether OUT is high there."""
+        high = self.settle(code, vthr)
         self.baseline = float(self.vec("v(xch.csaout)")[0])
-        if self.vec("v(out)")[0] > self.vdd / 2:
-            raise TrimError(f"OUT is high at rest with code {code}")
-        return self.baseline
+        return self.baseline, high
+
+    def settle(self, code, vthr):
+        """Operating point at this code and VTHR; True if OUT is high there.
+
+        Where the bench's nodesets leave Newton short of a sample's operating
+        point, every transient after it starts with gmin stepping (0.3 to
+        0.8 s). The deck is then loaded again with a nodeset on every node at
+        the solution, from which the next ones take a few iterations. The
+        same seed gives the same draws, which the CSA output must show.
+        """
+        self.set(code, 0.0, vthr)
+        notes = self.session.op()
+        if self.deck is not None and any("stepping" in line for line in notes):
+            values = []
+            for line in self.session.command("print all"):
+                name, _, value = line.partition(" = ")
+                name = name.strip()
+                if value and "#" not in name and not name.startswith(("@", "i(")):
+                    values.append(f"v({name})={float(value):.12g}")
+            csa = float(self.vec("v(xch.csaout)")[0])
+            text = self.deck.rstrip()
+            if not values or not text.lower().endswith(".end"):
+                raise TrimError("no operating point to start the deck from")
+            self.session.load(text[:-4] + ".nodeset " + " ".join(values) + "\n.end\n")
+            self.code, self.waves, self.driven = None, None, {}
+            self.set(code, 0.0, vthr)
+            self.session.op()
+            again = float(self.vec("v(xch.csaout)")[0])
+            if abs(again - csa) > 1e-6:
+                raise TrimError(f"the deck loaded again rests at {again:.6f} V, not {csa:.6f} V")
+            progress(f"code {code}: deck loaded again from its operating point ({len(values)} nodes)")
+        return bool(self.vec("v(out)")[0] > self.vdd / 2)
 
     def transient(self, code, qv, vthr, step=HIT_STEP):
         """One hit from the proved operating point: time, OUT and CSA output."""
@@ -210,10 +240,12 @@ class Bench:
         time, out, csa = self.vec("time"), self.vec("v(out)"), self.vec("v(xch.csaout)")
         if abs(self.vec("v(vthr)")[-1] - vthr) > 1e-6:
             raise TrimError(f"VTHR reads {self.vec('v(vthr)')[-1]:g} V in a run set to {vthr:g} V")
+        if out[0] > self.vdd / 2:
+            raise TrimError(f"OUT is high at rest with code {code}, so no hit can be told apart")
         drift = abs(csa[0] - self.baseline)
-        if not drift < BASELINE_V or out[0] > self.vdd / 2:
+        if not drift < BASELINE_V:
             raise TrimError(f"code {code}: a transient starts {drift * 1e3:.2f} mV off the "
-                            "baseline or with OUT high, not at the operating point")
+                            "baseline, not at the operating point")
         return time, out, csa
 
     def gain(self, code):
@@ -253,6 +285,8 @@ class Bench:
         With an estimate the search starts in a bracket about it, and falls
         back to a wider one and then to the whole range where that does not hold.
         """
+        if self.deck is not None:
+            self.settle(code, vthr)
         known = {}
 
         def fires(electrons):
@@ -313,7 +347,9 @@ def global_threshold(bench, target=TARGET_E):
     check, and the DC trip point gives its excess over the DC estimate.
     Returns VTHR, that threshold and that excess.
     """
-    baseline = bench.operating_point(UNTRIMMED, bench.vdd)
+    baseline, high = bench.operating_point(UNTRIMMED, bench.vdd)
+    if high:
+        raise TrimError("OUT is high at rest with VTHR at the supply")
     gain, _ = bench.gain(UNTRIMMED)
     step = gain * target
 
@@ -329,13 +365,21 @@ def global_threshold(bench, target=TARGET_E):
     return bench.vthr, threshold, threshold - dc_estimate
 
 
+def measure_around(bench, trips, code, per_code_v):
+    """Trip points of code and its neighbours, each swept about its prediction from code 8."""
+    for near in (code - 1, code, code + 1):
+        if 0 <= near < CODES and near not in trips:
+            predicted = trips[UNTRIMMED] + (near - UNTRIMMED) * per_code_v
+            trips[near] = bench.trip(near, predicted, PREDICTED_SPAN * abs(per_code_v))
+
+
 def choose_code(bench, gain, dynamic, trips, target):
     """Code whose threshold is nearest target, from the trip points of a few codes.
 
     The top code gives the step per code; the codes about the predicted one
     are then measured until the nearest has both neighbours measured. While
     the threshold moves one way with the code, that one is the nearest of all
-    16. Returns the code and the step in electrons.
+    16. Returns the code, the step in electrons and the step in volts.
     """
     def estimate(code):
         return float(thresholds_e(bench.vthr, trips[code], gain)) + dynamic
@@ -348,10 +392,7 @@ def choose_code(bench, gain, dynamic, trips, target):
         raise TrimError("the threshold does not move with the code")
     code = int(np.clip(round(UNTRIMMED + (target - estimate(UNTRIMMED)) / lsb_e), 0, top))
     while True:
-        for near in (code - 1, code, code + 1):
-            if 0 <= near <= top and near not in trips:
-                predicted = trips[UNTRIMMED] + (near - UNTRIMMED) * per_code_v
-                trips[near] = bench.trip(near, predicted, PREDICTED_SPAN * abs(per_code_v))
+        measure_around(bench, trips, code, per_code_v)
         known = sorted(trips)
         best = known[measure.pick_code([estimate(c) for c in known], target)]
         if best == code:
@@ -361,16 +402,17 @@ def choose_code(bench, gain, dynamic, trips, target):
     if np.any(steps <= 0):
         raise TrimError("code thresholds do not move one way with the code: "
                         + " ".join(f"{c}:{estimate(c):.0f}" for c in known))
-    return code, abs(lsb_e)
+    return code, abs(lsb_e), per_code_v
 
 
 def trim(bench, vthr, target=TARGET_E, dynamic=0.0):
     """Figures of one sample, in print order.
 
     dynamic is the expected excess of a hit's threshold over its DC estimate
-    at mid-scale, which centres the first search.
+    at mid-scale. It centres the first search, and stands in for the
+    untrimmed threshold's where OUT is high at rest at mid-scale.
     """
-    baseline = bench.operating_point(UNTRIMMED, vthr)
+    baseline, fires_at_rest = bench.operating_point(UNTRIMMED, vthr)
     bench.vthr = vthr
     progress(f"baseline {baseline:.4f} V, vthr {vthr:.4f} V")
 
@@ -378,26 +420,50 @@ def trim(bench, vthr, target=TARGET_E, dynamic=0.0):
     progress(f"gain {gain * 1e6:.3f} uV/e from {electrons:.0f} e")
 
     trips = {UNTRIMMED: bench.trip(UNTRIMMED)}
-    dc_untrimmed = float(thresholds_e(vthr, trips[UNTRIMMED], gain))
-    untrimmed = bench.threshold(UNTRIMMED, vthr, dc_untrimmed + dynamic,
-                                UNTRIMMED_NEAR_E, UNTRIMMED_STEPS)
-    progress(f"untrimmed threshold {untrimmed:.1f} e (DC estimate {dc_untrimmed:.1f} e)")
 
-    # A hit fires later than the DC trip point says, since the CSA peak is
-    # brief; the sample's own difference at mid-scale corrects every code.
-    own_dynamic = untrimmed - dc_untrimmed
-    code, lsb_e = choose_code(bench, gain, own_dynamic, trips, target)
-    estimates = {c: float(thresholds_e(vthr, trips[c], gain)) + own_dynamic for c in sorted(trips)}
-    progress("code thresholds " + " ".join(f"{c}:{e:.0f}" for c, e in estimates.items()))
-    trimmed = bench.threshold(code, vthr, estimates[code], TRIMMED_NEAR_E, TRIMMED_STEPS)
-    progress(f"code {code}: {trimmed:.1f} e (estimate {estimates[code]:.1f} e)")
+    def dc_estimate(code):
+        return float(thresholds_e(vthr, trips[code], gain))
+
+    if fires_at_rest:
+        # no hit can find a threshold under zero; the DC estimate stands in
+        untrimmed = dc_estimate(UNTRIMMED) + dynamic
+        progress(f"OUT is high at rest at mid-scale: untrimmed threshold {untrimmed:.1f} e "
+                 "from the DC estimate and the typical excess")
+    else:
+        untrimmed = bench.threshold(UNTRIMMED, vthr, dc_estimate(UNTRIMMED) + dynamic,
+                                    UNTRIMMED_NEAR_E, UNTRIMMED_STEPS)
+        progress(f"untrimmed threshold {untrimmed:.1f} e (DC estimate {dc_estimate(UNTRIMMED):.1f} e)")
+        # A hit fires later than the DC trip point says, since the CSA peak
+        # is brief; the sample's own excess at mid-scale corrects every code.
+        dynamic = untrimmed - dc_estimate(UNTRIMMED)
+
+    code, lsb_e, per_code_v = choose_code(bench, gain, dynamic, trips, target)
+    progress("code thresholds " + " ".join(f"{c}:{dc_estimate(c) + dynamic:.0f}" for c in sorted(trips)))
+    trimmed = {code: bench.threshold(code, vthr, dc_estimate(code) + dynamic,
+                                     TRIMMED_NEAR_E, TRIMMED_STEPS)}
+    progress(f"code {code}: {trimmed[code]:.1f} e (estimate {dc_estimate(code) + dynamic:.1f} e)")
+
+    # The excess grows with the threshold, so the one found at the picked
+    # code, near the target, rechecks its neighbours.
+    while True:
+        best = min(trimmed, key=lambda c: (abs(trimmed[c] - target), c))
+        excess = trimmed[best] - dc_estimate(best)
+        measure_around(bench, trips, best, per_code_v)
+        others = [c for c in (best - 1, best + 1) if c in trips and c not in trimmed
+                  and abs(dc_estimate(c) + excess - target) < abs(trimmed[best] - target)]
+        if not others:
+            break
+        near = min(others, key=lambda c: abs(dc_estimate(c) + excess - target))
+        trimmed[near] = bench.threshold(near, vthr, dc_estimate(near) + excess,
+                                        TRIMMED_NEAR_E, TRIMMED_STEPS)
+        progress(f"code {near}: {trimmed[near]:.1f} e (estimate {dc_estimate(near) + excess:.1f} e)")
 
     return {
         "thr_untrimmed_e": untrimmed,
-        "thr_trimmed_e": trimmed,
-        "code": code,
+        "thr_trimmed_e": trimmed[best],
+        "code": best,
         "gain_uv_per_e": gain * 1e6,
-        "dynamic_offset_e": own_dynamic,
+        "dynamic_offset_e": excess,
         "trim_lsb_e": lsb_e,
         "baseline_v": baseline,
         "vthr_v": vthr,
@@ -466,7 +532,7 @@ def run(args):
                      f"at mid-scale, {dynamic:.1f} e over its DC estimate ({bench.runs} transients)")
             typical = {"thr_typical_e": threshold}
         session.load(deck)
-        bench = Bench(session, vdd, tstop)
+        bench = Bench(session, vdd, tstop, deck)
         figures = trim(bench, vthr, args.target, dynamic)
         progress(f"{bench.runs} transients in the sample")
         return {**figures, **typical}

@@ -81,7 +81,7 @@ def test_choose_code_matches_all_codes(target):
     gain = 20e-6
     bench = StubBench(WEIGHTS)
     trips = {8: bench.trip(8)}
-    code, lsb_e = trim.choose_code(bench, gain, 0.0, trips, target)
+    code, lsb_e, _ = trim.choose_code(bench, gain, 0.0, trips, target)
     everything = trim.thresholds_e(bench.vthr, [StubBench(WEIGHTS).trip(c) for c in range(16)], gain)
     assert code == trim.measure.pick_code(everything, target)
     assert lsb_e == pytest.approx(1e-3 / gain)
@@ -96,6 +96,48 @@ def test_choose_code_refuses_a_code_that_goes_back():
     trips = {8: bench.trip(8)}
     with pytest.raises(trim.TrimError, match="one way"):
         trim.choose_code(bench, 20e-6, 0.0, trips, 1000.0 + 2.6 * 50)
+
+
+class StubTrimBench(StubBench):
+    """Hits that need more over the DC estimate the higher the threshold."""
+
+    gain_v_per_e = 20e-6
+
+    def __init__(self, weights, offset_v):
+        super().__init__(weights)
+        self.offset_v = offset_v
+        self.bisected = []
+
+    def operating_point(self, code, vthr):
+        return 0.6, False
+
+    def gain(self, code):
+        return self.gain_v_per_e, 1000.0
+
+    def trip(self, code, predicted=None, span=None):
+        if predicted is not None:
+            predicted -= self.offset_v
+        return super().trip(code, predicted, span) + self.offset_v
+
+    def true_threshold(self, code):
+        dc = (self.vthr - self.trip(code)) / self.gain_v_per_e
+        return dc + 0.1 * dc + 20
+
+    def threshold(self, code, vthr, estimate=None, near=None, steps=None):
+        self.bisected.append(code)
+        return self.true_threshold(code)
+
+
+@pytest.mark.parametrize("offset_mv", [-9.0, -4.0, 0.0, 3.0, 7.5])
+def test_trim_picks_the_nearest_hit_threshold(offset_mv):
+    # the excess at mid-scale misleads the code estimate; the recheck with
+    # the excess at the picked code finds the code nearest 1000 e- by hits
+    bench = StubTrimBench(WEIGHTS, offset_mv * 1e-3)
+    figures = trim.trim(bench, 0.62, 1000.0)
+    truth = [bench.true_threshold(c) for c in range(16)]
+    assert figures["code"] == trim.measure.pick_code(truth, 1000.0)
+    assert figures["thr_trimmed_e"] == pytest.approx(truth[figures["code"]])
+    assert len(bench.bisected) <= 4
 
 
 def run_trim(tmp_path, *args, library="mos_tt", netlist=TOY / "leaves.spice", seed=1):
@@ -198,9 +240,21 @@ def test_trim_with_mismatch(tmp_path):
     assert abs(f["thr_trimmed_e"] - 1000) < 0.6 * f["trim_lsb_e"]
 
 
+def test_trim_sample_that_fires_at_rest(tmp_path):
+    # under the baseline OUT is high at rest at mid-scale: the untrimmed
+    # threshold comes from the DC trip point, and the end code is the best
+    done = run_trim(tmp_path, "--vthr", "0.59")
+    assert done.returncode == 0, done.stderr
+    assert "OUT is high at rest at mid-scale" in done.stderr
+    f = figures(done.stdout)
+    gain = f["gain_uv_per_e"] * 1e-6
+    assert f["thr_untrimmed_e"] == pytest.approx((0.59 - f["baseline_v"]) / gain, rel=0.02)
+    assert f["code"] == 0 and 0 < f["thr_trimmed_e"] < 100
+
+
 @pytest.mark.parametrize("vthr, message", [
     ("0.8", "does not fire at the upper bound"),
-    ("0.59", "OUT is high at rest"),
+    ("0.57", "OUT is high at rest with code 0"),
 ])
 def test_trim_without_bracket_fails(tmp_path, vthr, message):
     done = run_trim(tmp_path, "--vthr", vthr)
