@@ -38,6 +38,7 @@ FINE_SPAN = 2.5e-3              # V around the coarse trip
 FINE_STEP = 100e-6              # 0.03 LSB, enough to pick a code
 PREDICTED_SPAN = 0.6            # LSB about a predicted trip
 BASELINE_V = 1e-3               # CSA output held during a trip sweep
+RANGE = [(0, 1.08), (0, 1.32), (70, 1.08), (70, 1.32)]   # ends of temperature and supply
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
             "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -153,6 +154,8 @@ class Bench:
         self.code = None
         self.waves = None
         self.driven = {}
+        self.supply = {}
+        self.celsius = None
 
     def vec(self, name):
         return self.session.vector(name)
@@ -165,7 +168,10 @@ class Bench:
         waveforms at unit parameter scaled to the value.
         """
         if code != self.code:
-            self.session.alter(**code_bits(code), qv=1.0, vthr=1.0, tinj=T_INJ)
+            self.session.alter(**code_bits(code), qv=1.0, vthr=1.0, tinj=T_INJ, **self.supply)
+            # a reset restores the deck's temperature, so the condition's goes after it
+            if self.celsius is not None:
+                self.session.command(f"option temp={self.celsius:g}")
             self.code, self.driven = code, {}
             if self.waves is None:
                 self.waves = {source: self.wave(source) for source in ("vinj", "vthr_src")}
@@ -193,6 +199,11 @@ class Bench:
             self.session.command(f"alter @{source}[pwl] = [ "
                                  + " ".join(f"{x:.12g}" for x in scaled) + " ]")
         self.driven[source] = value
+
+    def condition(self, celsius, supply):
+        """Temperature and supply for every later analysis; the next one resets."""
+        self.celsius, self.supply, self.vdd = celsius, {"vdd": supply}, supply
+        self.code = None
 
     def operating_point(self, code, vthr):
         """Baseline at rest, and whether OUT is high there."""
@@ -470,6 +481,26 @@ def trim(bench, vthr, target=TARGET_E, dynamic=0.0):
     }
 
 
+def over_range(bench, code, vthr, estimate):
+    """Thresholds of the trimmed code at the ends of the temperature and supply ranges.
+
+    The sample keeps the code that trim picked and the global VTHR, as the
+    chip would; only its temperature and supply move.
+    """
+    found = {}
+    for celsius, supply in RANGE:
+        bench.condition(celsius, supply)
+        _, high = bench.operating_point(code, vthr)
+        if abs(bench.vec("v(vdd)")[0] - supply) > 1e-6:
+            raise TrimError(f"the supply reads {bench.vec('v(vdd)')[0]:g} V, not {supply:g} V")
+        if high:
+            raise TrimError(f"OUT is high at rest at {celsius} C, {supply:g} V")
+        name = f"thr_{celsius}c_{int(round(supply * 100)) // 100}v{int(round(supply * 100)) % 100:02d}_e"
+        found[name] = bench.threshold(code, vthr, estimate)
+        progress(f"code {code} at {celsius} C, {supply:g} V: {found[name]:.1f} e")
+    return found
+
+
 def _env(name):
     value = os.environ.get(name)
     if not value:
@@ -534,6 +565,7 @@ def run(args):
         session.load(deck)
         bench = Bench(session, vdd, tstop, deck)
         figures = trim(bench, vthr, args.target, dynamic)
+        figures.update(over_range(bench, figures["code"], vthr, figures["thr_trimmed_e"]))
         progress(f"{bench.runs} transients in the sample")
         return {**figures, **typical}
 
