@@ -6,8 +6,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path("signoff/albpixelfront.limits.toml")
-VALUES = Path("build/signoff/albpixelfront/spec/values.csv")
+# configurations whose rows the table shows, and where a sign-off run leaves their figures
+CONFIGS = [
+    (Path("signoff/albpixelfront.toml"), Path("build/signoff/albpixelfront/spec/values.csv")),
+    (Path("signoff/headroom.toml"), Path("build/signoff/headroom/spec/values.csv")),
+]
 PENDING = Path("signoff/pending")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
@@ -33,6 +36,18 @@ def read_values(path):
             raise ResultsError(f"{path}: row {entry['row']} has no number") from error
         found.setdefault(entry["row"], []).append((entry["where"], value, entry["netlist"]))
     return found
+
+
+def load_specs(path, seen=()):
+    """Rows of a configuration and of what it includes, included first."""
+    if path in seen:
+        raise ResultsError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ResultsError(f"{path}: {error.strerror}") from error
+    specs = load_specs(Path(data["include"]), (*seen, path)) if "include" in data else []
+    return specs + data.get("spec", [])
 
 
 def pending_keys(path):
@@ -76,8 +91,11 @@ def main(argv=None):
     readme = Path(argv[0]) if argv else Path("README.md")
     run = argv[1] if len(argv) > 1 else "signoff run signoff/albpixelfront.toml"
     try:
-        specs = tomllib.loads(LIMITS.read_text())["spec"]
-        table = rows(specs, read_values(VALUES), pending_keys(PENDING))
+        specs, values = [], {}
+        for config, path in CONFIGS:
+            specs += load_specs(config)
+            values.update(read_values(path))
+        table = rows(specs, values, pending_keys(PENDING))
         text = readme.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1:
             raise ResultsError(f"{readme} needs one {BEGIN} and one {END}")
