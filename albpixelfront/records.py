@@ -17,34 +17,28 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 RECORDS = {
     "corners": {
-        "config": "signoff/albpixelfront.toml",
-        "benches": ["hit", "noise", "tot", "dac", "power", "stab", "startup", "twohit", "headroom"],
-        "corners": "tt,slow_cold,slow_hot,fast_cold",
-        "samples": "0",
-        "about": "Every transistor row's bench at the four locked corners, on the schematic.",
+        "runs": [("signoff/albpixelfront.toml",
+                  ["hit", "noise", "tot", "dac", "power", "stab", "startup", "twohit"], "locked", "0"),
+                 ("signoff/headroom.toml", ["headroom"], "locked", "0")],
+        "about": "Every transistor row's bench at the four locked corners; drawn blocks as extracted.",
     },
     "crossings": {
-        "config": "records/crossings.toml",
-        "benches": ["headroom", "hit", "tot", "twohit", "stab", "startup", "dac"],
-        "corners": None,
-        "samples": "0",
-        "about": "Each block's shortest bench at the crossings of the specification's ranges that no locked corner runs.",
+        "runs": [("records/crossings.toml", ["hit", "tot", "twohit", "stab", "startup", "dac"], "crossings", "0"),
+                 ("records/crossings-headroom.toml", ["headroom"], "crossings", "0")],
+        "about": "Each block's shortest bench at the crossings of the specification's ranges that no "
+                 "locked corner runs; drawn blocks as extracted, the headroom bench on the schematic.",
     },
     "spread": {
-        "config": "records/spread.toml",
-        "benches": ["spread"],
-        "corners": "tt",
-        "samples": "20",
-        "about": "The threshold's trip point at mid-scale with one matched group mismatched at a time, 20 fixed seeds at tt, on the schematic.",
+        "runs": [("records/spread.toml", ["spread"], "tt", "20")],
+        "about": "The threshold's trip point at mid-scale with one matched group mismatched at a time, "
+                 "20 fixed seeds at tt.",
     },
     "mismatch": {
-        "config": "signoff/albpixelfront.toml",
-        "benches": ["trim", "dac"],
-        "corners": "tt",
-        "samples": "100",
-        "about": "The fixed-seed mismatch run of the trim search and the DAC at tt, on the schematic.",
+        "runs": [("signoff/albpixelfront.toml", ["trim", "dac"], "tt", "100")],
+        "about": "The fixed-seed mismatch run of the trim search and the DAC at tt.",
     },
 }
+LOCKED = "tt,slow_cold,slow_hot,fast_cold"
 
 
 class RecordError(RuntimeError):
@@ -75,8 +69,9 @@ def simulate(config, benches, corners, samples, folder):
     print("records: " + " ".join(command), file=sys.stderr, flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / "sim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RecordError(f"signoff sim failed with {done.returncode}; see {folder / 'sim.log'}")
+    # a missed row makes signoff sim exit non-zero; the record lists it
+    if not (folder / "spec" / "values.csv").exists():
+        raise RecordError(f"signoff sim wrote no figures (exit {done.returncode}); see {folder / 'sim.log'}")
     return command
 
 
@@ -181,24 +176,36 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("docs/records"))
     args = parser.parse_args(argv)
     record = RECORDS[args.name]
-    folder = Path("build/records") / args.name
-    folder.mkdir(parents=True, exist_ok=True)
+    commands, specs, values, summary = [], [], {}, ""
     try:
-        corners, specs = load(record["config"])
-        names = record["corners"] or ",".join(c["name"] for c in corners[4:])
-        command = simulate(record["config"], record["benches"], names, record["samples"], folder)
-        values = read_values(folder / "spec" / "values.csv")
-        table, missed = value_table(specs, values)
-        summary = {"mismatch": mismatch_summary, "spread": spread_summary}.get(args.name, lambda _: "")(folder)
+        for index, (config, benches, which, samples) in enumerate(record["runs"]):
+            folder = Path("build/records") / f"{args.name}_{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            corners, rows = load(config)
+            if which == "locked":
+                names = LOCKED
+            elif which == "crossings":
+                names = ",".join(c["name"] for c in corners if c["name"] not in LOCKED.split(","))
+            else:
+                names = which
+            commands.append(" ".join(simulate(config, benches, names, samples, folder)))
+            specs += [row for row in rows if row["name"] not in {s["name"] for s in specs}]
+            for name, found in read_values(folder / "spec" / "values.csv").items():
+                values.setdefault(name, []).extend(found)
+            if args.name == "mismatch":
+                summary = mismatch_summary(folder)
+            elif args.name == "spread":
+                summary = spread_summary(folder)
     except (RecordError, ResultsError) as error:
         print(f"records: error: {error}", file=sys.stderr)
         return 1
+    table, missed = value_table(specs, values)
     args.out.mkdir(parents=True, exist_ok=True)
     target = args.out / f"{args.name}.md"
     text = (f"# {args.name.capitalize()} record\n\n"
             f"Generated by `make {args.name}` (`python3 -m albpixelfront.records {args.name}`) "
-            f"on the schematic of commit {revision()}, from `{' '.join(command)}`; do not edit by hand.\n"
-            f"{record['about']} Rows missed: {missed}.\n\n")
+            f"on commit {revision()}; do not edit by hand. {record['about']} "
+            f"Rows missed: {missed}. Runs:\n\n" + "\n".join(f"- `{c}`" for c in commands) + "\n\n")
     if summary:
         text += summary + "\n\n"
     text += table + "\n"
