@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import shutil
 import statistics
 import subprocess
 import sys
@@ -180,7 +181,8 @@ def main(argv=None):
     try:
         for index, (config, benches, which, samples) in enumerate(record["runs"]):
             folder = Path("build/records") / f"{args.name}_{index}"
-            folder.mkdir(parents=True, exist_ok=True)
+            shutil.rmtree(folder, ignore_errors=True)
+            folder.mkdir(parents=True)
             corners, rows = load(config)
             if which == "locked":
                 names = LOCKED
