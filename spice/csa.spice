@@ -8,7 +8,7 @@ xm1 n1 IN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ short channel puts IN at 0.42
 * regulated cascode
 xm2 OUT CG n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ wide, so its gate leaves the booster source headroom at slow_cold
 xm3 BO n1 VSS VSS sg13_lv_nmos w=1u l=2u $ booster; long channel puts n1 at 0.29 V (tt), M1 stays saturated
-xm4 BO vbpbf VDD VDD sg13_lv_pmos w=4u l=2u $ booster source, one booster unit, 0.6 uA; wide for a low Vdsat at slow_cold
+xm4 BO vbpbf VDD VDD sg13_lv_pmos w=4u l=2u ng=2 $ booster source, one booster unit, 0.6 uA; wide for a low Vdsat at slow_cold
 * load
 xm5 OUT vbpf VDD VDD sg13_lv_pmos w=14u l=2u ng=7 $ 14 load units, 8 uA; long for a low gm against M1's
 * feedback capacitor
@@ -17,8 +17,8 @@ xcf IN FB cap_cmim w=1.83u l=1.83u $ 5 fF: about 22 uV per electron at the outpu
 * The bias chain's noise reaches the load multiplied by the mirror ratio; with
 * the low-pass its largest device carries 1.2 % of the output noise power at tt
 * (noise bench).
-xrp VBP vbpf VSS rhigh w=0.5u l=100u $ 300 kohm
-xcp vbpf VDD cap_cmim w=10u l=10u $ 150 fF, 3.5 MHz with xrp
-xrb VBPB vbpbf VSS rhigh w=0.5u l=100u $ 300 kohm
-xcb vbpbf VDD cap_cmim w=10u l=10u $ 150 fF, 3.5 MHz with xrb
+xrp VBP vbpf VSS rhigh w=0.5u l=11.9u b=7 $ 300 kohm: eight 11.9 um stripes, 100 um with the bends
+xcp VDD vbpf cap_cmim w=11.12u l=8.993u $ 150 fF, 3.5 MHz with xrp; 100 um2 shaped to the block, VDD on top
+xrb VBPB vbpbf VSS rhigh w=0.5u l=11.9u b=7 $ 300 kohm, as xrp
+xcb VDD vbpbf cap_cmim w=11.12u l=8.993u $ 150 fF, 3.5 MHz with xrb, as xcp
 .ends csa
