@@ -47,11 +47,10 @@ while n lt 40
   let n = n + 1
 end
 let vin_bias = (lo + hi)/2
-alter vbias dc = $&vin_bias
+set vin_s = "$&vin_bias"
+alter vbias dc = $vin_s
 op
 let out_op = v(out)
-let in_op = v(in)
-set vin_s = "$&vin_bias"
 set out_s = "$&out_op"
 
 * hit and its output step

@@ -94,7 +94,7 @@ RES_GAP = 0.5                  # between the two resistors' implants
 RES_W = 5.66                   # rhigh cell, 8 stripes
 WIDTH = round(2 * MARGIN + 2 * RES_W + RES_GAP, 3)
 CAP_W = round(WIDTH - 1.2, 3)
-CAP_L = round(100.0 / CAP_W, 3)           # 100 um2, as 10 x 10 um
+CAP_L = round(round(100.0 / CAP_W / 0.005) * 0.005, 3)   # 100 um2, as 10 x 10 um
 CAP_GAP = 1.42                 # bottom plates 0.22 apart
 CF_SIDE = 1.83
 C1_BOTTOM = 0.6
@@ -102,7 +102,7 @@ C2_BOTTOM = round(C1_BOTTOM + CAP_L + CAP_GAP, 3)
 CF_BOTTOM = round(C2_BOTTOM + CAP_L + 1.72, 3)   # top plates 1.64 apart
 HEIGHT = round(CF_BOTTOM + CF_SIDE + 0.6, 3)
 CF_LEFT = round(WIDTH - 0.6 - CF_SIDE, 3)
-Y_IN = round(CF_BOTTOM + CF_SIDE / 2, 3)          # IN tower, level with Cf
+Y_IN = round(round((CF_BOTTOM + CF_SIDE / 2) / 0.005) * 0.005, 3)   # IN tower, level with Cf
 
 # ---------------------------------------------------------------- resistors
 # Two 300 kohm rhigh in eight 11.9 um stripes, turned so that their heads
@@ -190,6 +190,7 @@ y_cg = (gates_cg[1].center().y + gates_cg[2].center().y) / 2
 box("poly", pair.active.right + 0.17, gates_cg[0].bottom, x_cg + 0.15, gates_cg[-1].top)
 poly_contact(x_cg, y_cg)
 via(x_cg, y_cg, "m1", "m2")
+box("m2", x_cg - 0.15, y_cg - 0.15, x_cg + 0.15, y_cg + 0.4)
 
 # OUT: drains out to the left, joined by a bar, and on to the PMOS rows
 x_out_bar = X_N - 0.42
@@ -288,13 +289,14 @@ def tower(x, y, tab_to_x, tab_to_y):
     box("m4", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
 
-# IN: Cf's top plate straight down to xm1's gate contact
-tower(x_in, Y_IN, CF_LEFT + 0.9, Y_IN)
+# IN: Cf's top plate straight down to xm1's gate contact; the tab covers
+# the whole of Cf's top-metal plate
+tower(x_in, Y_IN, CF_LEFT + CF_SIDE - 0.285, Y_IN)
 via(x_in, Y_IN, "m1", "m4")
 pin("IN", "m2", x_in - 0.15, Y_IN - 0.15, x_in + 0.15, Y_IN + 0.15)
 
 # VDD: the shared top plate down to row AB's supply stripe
-x_vdd = 1.0
+x_vdd = 0.6 + 0.51 + 0.82             # tab flush with the plate's left edge
 y_vdd = round(C2_BOTTOM + CAP_L + 0.6 + 0.21 + 0.31 + 0.1, 3)
 tower(x_vdd, y_vdd, x_vdd, C2_BOTTOM + CAP_L - 0.5)
 via(x_vdd, y_vdd, "m1", "m4")
