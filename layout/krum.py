@@ -100,23 +100,21 @@ diode = pcell("pmos", w="6u", l="1u", ng=2)                # xpc, two fingers
 compensation = pcell("pmos", w="0.15u", l="10u", ng=1)     # xm2
 sinks = pcell("nmos", w="0.3u", l="10u", ng=2)             # xpb | xti
 switch_pair = pcell("nmos", w="0.3u", l="0.13u", ng=2)     # xsg | xsf
-timer_switch = pcell("nmos", w="0.15u", l="0.13u", ng=1)   # xts
-gate_n = pcell("nmos", w="0.45u", l="0.13u", ng=3)         # xna | xnb | xhn
-gate_p = pcell("pmos", w="0.9u", l="0.13u", ng=3)          # xhp | xpa | xpb2
-timer_reset = pcell("pmos", w="0.15u", l="0.13u", ng=1)    # xtp
+inverter_n_cell = pcell("nmos", w="0.15u", l="0.13u", ng=1)  # xin, xhn
+inverter_p = pcell("pmos", w="0.6u", l="0.13u", ng=2)        # xhp | xip
 
 # ---------------------------------------------------------------- floorplan
 # The three MIM capacitors cover the whole block. Their top plates reach the
 # devices through towers outside the bottom plates: kf and kg in a strip on
-# the left, the timer node under Ct.
+# the left, hold_ac under Ch.
 WIDTH = 22.8
 MIM_LEFT = 1.75                       # tower strip: tab, island, spacing, plate edge
 MIM_RIGHT = WIDTH - 0.6
 MIM_GAP = 1.72                        # top plates 1.64 um apart
 CKF_W = round(MIM_RIGHT - MIM_LEFT, 3)
 CKF_L = 15.845                        # 324 um2, as 18 x 18 um
-CT_SIDE = 4.0
-CKG_W = round(CKF_W - MIM_GAP - CT_SIDE, 3)
+CH_SIDE = 4.0
+CKG_W = round(CKF_W - MIM_GAP - CH_SIDE, 3)
 CKG_L = 6.79                          # 100 um2, as 10 x 10 um
 CKF_BOTTOM = 0.6
 CKG_BOTTOM = CKF_BOTTOM + CKF_L + MIM_GAP
@@ -131,7 +129,7 @@ Y_P1 = 18.55         # mirror load
 Y_P2 = 20.5          # compensation device, PMOS gates
 Y_NTAP = 21.45
 Y_SINK = 22.6       # xpb | xti
-Y_LOGIC = 23.75      # timer switch and NMOS gates
+Y_LOGIC = 23.75      # NMOS inverters
 Y_TOPTAP = 24.75
 X_MAIN = 5.7         # left edge of the tail bank and the integrating pair
 X_FOLLOW = 8.0       # follower rows
@@ -307,7 +305,7 @@ via(x_itail, ITAIL_TRACK, "m2", "m3")
 
 # ---------------------------------------------------------------- hold switches
 # xsg | xsf share their drain gb, right of the pair: fa from row 2's track,
-# fb from row 2's track, held and heldb from the timer above.
+# fb from row 2's track, held and heldb from the inverters above.
 X_SWITCH = 21.2
 Y_SWITCH = Y_INT - 0.1
 switches = Placed(switch_pair, X_SWITCH, Y_SWITCH)
@@ -412,10 +410,10 @@ box("m1", m2_f.left, y_f, m2_f.right, m2_f.top)
 via(pc_f.center().x, y_f, "m1", "m4")
 
 # ---------------------------------------------------------------- sinks
-# xpb | xti share their source: IN at the left end beside xpc, tmrs at the
-# right end beside the timer switch. Gates from VBNK on Metal4.
+# xpb | xti share their source: IN at the left end beside xpc, hold_ac at the
+# right end under the hold capacitor. Gates from VBNK on Metal4.
 sinks_row = Placed(sinks, X_PC, Y_SINK)
-k_in, k_vss, k_tmrs = sinks_row.stripes
+k_in, k_vss, k_ac = sinks_row.stripes
 y_vbnk = sinks_row.gates[0].top + 0.15
 x_vbnk_riser = 7.5
 pads = [x_vbnk_riser, sinks_row.gates[1].left + 0.3]
@@ -433,15 +431,13 @@ pin("VBNK", "m4", x_vbnk - 0.15, Y_TAIL + 1.35, x_vbnk + 0.15, Y_TAIL + 1.65)
 box("m1", pc_in0.left, y_pc, pc_in0.right, k_in.bottom + 0.1)
 pin("IN", "m1", pc_in0.left, y_pc + 0.1, pc_in0.right, y_pc + 0.4)
 
-# ---------------------------------------------------------------- timer and hold logic
-# PMOS beside xm2 with gate pads below; NMOS above the sinks with gate pads
-# below. HOLD, tmr, held and heldb cross between them on Metal2 to Metal4.
-reset_p = Placed(timer_reset, 17.05, Y_P2)                # xtp: tmr | VDD
-gate_p = pcell("pmos", w="0.9u", l="0.13u", ng=3)        # xhp | xpa | xpb2
-chain_p = Placed(gate_p, 18.45, Y_P2)                     # held | VDD | heldb | VDD
-timer_sw = Placed(timer_switch, 21.2, Y_LOGIC)           # xts: tmrs | tmr
-chain_n = Placed(pcell("nmos", w="0.3u", l="0.13u", ng=2), 19.4, Y_LOGIC)   # heldb | nand | VSS
-inverter_n = Placed(timer_switch, 15.6, Y_LOGIC)         # xhn: held | VSS
+# ---------------------------------------------------------------- hold logic
+# Two inverters: PMOS beside xm2 with gate pads below, NMOS above the sinks
+# with gate pads below. hold_ac, held and heldb cross between them on Metal2
+# to Metal4.
+chain_p = Placed(inverter_p, 18.45, Y_P2)                # held | VDD | heldb
+input_n = Placed(inverter_n_cell, 19.4, Y_LOGIC)         # xin: heldb | VSS
+inverter_n = Placed(inverter_n_cell, 15.6, Y_LOGIC)      # xhn: held | VSS
 
 
 def pad_below(gate, device):
@@ -456,27 +452,20 @@ def stripe_up(stripe, y_to):
     box("m1", stripe.left, stripe.bottom, stripe.right, y_to)
 
 
-# PMOS: one implant over both, supplies up to the tap rail, gate pads below
-box("psd", reset_p.active.left - 0.18, Y_P2 - 0.3, chain_p.active.right + 0.18, Y_P2 + 0.6)
+# PMOS: supply up to the tap rail, gate pads below
 Y_DRAIN_P = Y_P2 + 0.55
-for stripe in (reset_p.stripes[1], chain_p.stripes[1], chain_p.stripes[3]):
-    stripe_up(stripe, Y_NTAP + 0.1)
-hold_a = pad_below(reset_p.gates[0], reset_p)
-heldb_g, hold_b, tmr_g = (pad_below(gate, chain_p) for gate in chain_p.gates)
-via(hold_a[0], hold_a[1], "m1", "m2")
-via(hold_b[0], hold_b[1], "m1", "m2")
-hline("m2", hold_a[0] - 0.15, hold_b[0] + 0.15, hold_a[1])
-# heldb pad fans out downwards, tmr pad to the right
+stripe_up(chain_p.stripes[1], Y_NTAP + 0.1)
+heldb_g, ac_p = (pad_below(gate, chain_p) for gate in chain_p.gates)
+# heldb pad fans out downwards, hold_ac pad to the right
 box("m1", heldb_g[0] - 0.08, heldb_g[1] - 0.57, heldb_g[0] + 0.08, heldb_g[1])
 via(heldb_g[0], heldb_g[1] - 0.57, "m1", "m2")
-x_tmr_p = tmr_g[0] + 0.63
-box("m1", tmr_g[0], tmr_g[1] - 0.08, x_tmr_p, tmr_g[1] + 0.08)
-via(x_tmr_p, tmr_g[1], "m1", "m4")
+x_ac_p = 20.505
+box("m1", ac_p[0], ac_p[1] - 0.08, x_ac_p, ac_p[1] + 0.08)
+via(x_ac_p, ac_p[1], "m1", "m4")
 # drains up to their vias
-p_tmr, p_held, p_heldb = reset_p.stripes[0], chain_p.stripes[0], chain_p.stripes[2]
-for stripe in (p_tmr, p_held, p_heldb):
+p_held, p_heldb = chain_p.stripes[0], chain_p.stripes[2]
+for stripe in (p_held, p_heldb):
     stripe_up(stripe, Y_DRAIN_P)
-via(p_tmr.center().x, Y_DRAIN_P, "m1", "m4")
 via(p_held.center().x, Y_DRAIN_P, "m1", "m2")
 via(p_heldb.center().x, Y_DRAIN_P, "m1", "m3")
 
@@ -497,7 +486,7 @@ vline("m3", X_HELD, Y_HELD, Y_DRAIN_N)
 hline("m3", n_held.center().x - 0.15, X_HELD + 0.15, Y_DRAIN_N)
 via(n_held.center().x, Y_DRAIN_N, "m1", "m3")
 
-# heldb: switch xsf, PMOS drain and inverter gate, NMOS xna drain, xhn gate
+# heldb: switch xsf, PMOS drain and inverter gate, NMOS xin drain, xhn gate
 Y_HELDB = heldb_g[1] - 0.57
 vline("m3", x_heldb_sw, y_heldb_sw, Y_HELDB)
 via(x_heldb_sw, Y_HELDB, "m2", "m3")
@@ -506,7 +495,7 @@ x_hb = p_heldb.center().x
 via(x_hb, Y_HELDB, "m2", "m3")
 Y_HELDB_N = Y_SINK
 vline("m3", x_hb, Y_HELDB, Y_DRAIN_N)
-n_heldb, n_nand, n_vss = chain_n.stripes
+n_heldb, n_vss = input_n.stripes
 hline("m3", n_heldb.center().x - 0.15, x_hb + 0.15, Y_DRAIN_N)
 via(n_heldb.center().x, Y_DRAIN_N, "m1", "m3")
 inv_gate = pad_below(inverter_n.gates[0], inverter_n)
@@ -515,50 +504,29 @@ hline("m2", inv_gate[0] - 0.15, x_hb + 0.15, Y_HELDB_N)
 via(inv_gate[0], Y_HELDB_N, "m1", "m2")
 box("m1", inv_gate[0] - 0.08, Y_HELDB_N, inv_gate[0] + 0.08, inv_gate[1])
 
-# the node between xna and xnb needs only its own metal
-stripe_up(n_nand, Y_TOPTAP - 0.35)
-
 # NMOS supplies up to the top tap rail
 for stripe in (n_vss, n_vss_inv, k_vss):
     stripe_up(stripe, Y_TOPTAP + 0.1)
 
-# HOLD: PMOS gates, NMOS xna and xts gates, and the port at the right edge
-X_HOLD = 17.75
+# hold_ac on Metal4: the Ch tower, xip gate, xin gate and the sink's drain
+CH_TOWER = (20.2, 19.2)
+ac_n = pad_below(input_n.gates[0], input_n)
+x_ac_n = 20.405
+box("m1", ac_n[0], ac_n[1] - 0.08, x_ac_n, ac_n[1] + 0.08)
+via(x_ac_n, ac_n[1], "m1", "m4")
+y_sink_drain = k_ac.center().y
+via(k_ac.center().x, y_sink_drain, "m1", "m4")
+vline("m4", CH_TOWER[0], CH_TOWER[1], ac_n[1] + 0.15)
+hline("m4", CH_TOWER[0] - 0.15, x_ac_p + 0.15, ac_p[1])
+hline("m4", CH_TOWER[0] - 0.15, x_ac_n + 0.15, ac_n[1])
+hline("m4", CH_TOWER[0] - 0.15, k_ac.center().x + 0.15, y_sink_drain)
+
+# HOLD: the port at the right edge, up to Ch's bottom plate overhead
 Y_HOLD = Y_NTAP + 0.6
-hold_na = pad_below(chain_n.gates[0], chain_n)
-tmr_nb = pad_below(chain_n.gates[1], chain_n)
-hold_ts = pad_below(timer_sw.gates[0], timer_sw)
-via(X_HOLD, hold_a[1], "m2", "m3")
-vline("m3", X_HOLD, hold_a[1], Y_HOLD)
-via(X_HOLD, Y_HOLD, "m2", "m3")
-x_hold_na = hold_na[0] + 0.335
-x_hold_ts = 22.3
+X_HOLD = 21.8
 hline("m2", X_HOLD - 0.15, WIDTH, Y_HOLD)
+via(X_HOLD, Y_HOLD, "m2", "m5")
 pin("HOLD", "m2", WIDTH - 0.4, Y_HOLD - 0.15, WIDTH, Y_HOLD + 0.15)
-for x, pad, y in ((x_hold_na, hold_na, Y_SINK + 0.2), (x_hold_ts, hold_ts, hold_ts[1] - 0.15)):
-    box("m1", pad[0] - 0.08, y, pad[0] + 0.08, pad[1])
-    box("m1", min(x, pad[0]) - 0.08, y - 0.15, max(x, pad[0]) + 0.08, y + 0.15)
-    via(x, Y_HOLD, "m2", "m3")
-    vline("m3", x, Y_HOLD, y)
-    via(x, y, "m1", "m3")
-
-# tmrs: sink drain up to the timer switch
-ts_tmrs, ts_tmr = timer_sw.stripes
-via(k_tmrs.center().x, k_tmrs.center().y, "m1", "m2")
-y_ts = ts_tmrs.center().y
-vline("m2", ts_tmrs.center().x, k_tmrs.center().y, y_ts)
-hline("m2", ts_tmrs.center().x - 0.15, k_tmrs.center().x + 0.15, k_tmrs.center().y)
-via(ts_tmrs.center().x, y_ts, "m1", "m2")
-
-# tmr on Metal4: xtp drain, xpb2 gate, xnb gate, xts drain and the Ct tower
-CT_TOWER = (20.2, 19.2)
-via(ts_tmr.center().x, y_ts, "m1", "m4")
-via(tmr_nb[0], tmr_nb[1], "m1", "m4")
-vline("m4", CT_TOWER[0], CT_TOWER[1], y_ts + 0.15)
-hline("m4", p_tmr.center().x - 0.15, CT_TOWER[0] + 0.15, Y_DRAIN_P)
-hline("m4", CT_TOWER[0] - 0.15, x_tmr_p + 0.15, tmr_g[1])
-hline("m4", tmr_nb[0] - 0.15, ts_tmr.center().x + 0.15, y_ts)
-box("m4", tmr_nb[0] - 0.15, tmr_nb[1], tmr_nb[0] + 0.15, y_ts)
 
 # ---------------------------------------------------------------- wells and taps
 # One well for every PMOS, tapped along its top; a substrate tap rail above
@@ -585,15 +553,15 @@ via(X_VSS, Y_TOPTAP + 0.15, "m1", "m4")
 vline("m4", X_VSS, Y_TAP + 0.15, Y_TOPTAP + 0.15)
 
 # ---------------------------------------------------------------- capacitors
-# Ckf over the lower part, Ckg and Ct side by side over the upper part. Ckf
+# Ckf over the lower part, Ckg and Ch side by side over the upper part. Ckf
 # and Ckg share one supply plate on Metal5, which shields every wire below
-# from kf and kg; Ct's plate is ground.
+# from kf and kg; Ch's plate is HOLD.
 ckf = pcell("cmim", w=f"{CKF_W}u", l=f"{CKF_L}u")
 ckg = pcell("cmim", w=f"{CKG_W}u", l=f"{CKG_L}u")
-ct = pcell("cmim", w=f"{CT_SIDE}u", l=f"{CT_SIDE}u")
-CT_LEFT = MIM_RIGHT - CT_SIDE
-CT_BOTTOM = HEIGHT - 0.6 - CT_SIDE
-for cell, x, y in ((ckf, MIM_LEFT, CKF_BOTTOM), (ckg, MIM_LEFT, CKG_BOTTOM), (ct, CT_LEFT, CT_BOTTOM)):
+ch = pcell("cmim", w=f"{CH_SIDE}u", l=f"{CH_SIDE}u")
+CH_LEFT = MIM_RIGHT - CH_SIDE
+CH_BOTTOM = HEIGHT - 0.6 - CH_SIDE
+for cell, x, y in ((ckf, MIM_LEFT, CKF_BOTTOM), (ckg, MIM_LEFT, CKG_BOTTOM), (ch, CH_LEFT, CH_BOTTOM)):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
 box("m5", MIM_LEFT - 0.6, CKF_BOTTOM + CKF_L, MIM_LEFT + CKG_W + 0.6, CKG_BOTTOM)
 
@@ -613,8 +581,7 @@ def tower(x, y, tab_to_x, tab_to_y):
 TOWER_X = 0.63
 tower(TOWER_X, KF_TOWER, MIM_LEFT + 0.5, KF_TOWER)
 tower(TOWER_X, KG_TOWER, MIM_LEFT + 0.5, KG_TOWER)
-tower(CT_TOWER[0], CT_TOWER[1], CT_TOWER[0], CT_BOTTOM + 0.5)
-via(CT_LEFT + 2.8, Y_TOPTAP + 0.15, "m1", "m5")       # Ct's plate to ground
+tower(CH_TOWER[0], CH_TOWER[1], CH_TOWER[0], CH_BOTTOM + 0.5)
 
 # ---------------------------------------------------------------- write
 os.makedirs("build/gds", exist_ok=True)
