@@ -76,3 +76,20 @@ scratch configuration above).
 - With `--schematic`, saturation_margin misses on xdisc.xm2a: 0.0286 V at
   tt, 70 C, 1.08 V and -0.0049 V at slow_cold, 70 C, 1.08 V, the same with
   the krum schematic before this work.
+
+## Capacitor-coupled hold (redrawn)
+
+**The hold lapses early at fast_cold.** After the hold section was redrawn
+to match the schematic (Ch from HOLD to hold_ac, the sink xti on hold_ac,
+the inverter xip/xin), `signoff run signoff/krum.toml` has DRC clean, LVS
+matching and return_current met at tt (5.96 nA) and slow_cold (5.84 nA),
+but fast_cold prints no figure: held falls at 2.08 us, 1.08 us after HOLD
+rises, so the bench's held_min check (1.5 to 2.5 us) fails. The schematic
+fails the same way (`signoff sim signoff/krum.toml krum_return --corner
+fast_cold --samples 0 --schematic`: held falls at 2.16 us). Cause: xti, 0.15
+um wide, sinks 12.8 nA at fast_cold (6 nA or so at tt), not the 2 nA that the
+schematic's comment gives, because a 0.15 um device does not scale from the
+1 um tail unit. The drawing also lowers the coupled step on hold_ac (peak
+1.03 V against 1.14 V at tt) by its wiring and gate load. Not fixed here: the
+fix is a circuit change in spice/krum.spice (a weaker or wider sink, or a
+larger Ch), which this task may not make.
