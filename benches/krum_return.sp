@@ -56,10 +56,10 @@ set kf_bal_s = "$&kf_bal"
 save i(vin) v(xk.kf) v(xk.held) v(vdd)
 tran 5n 3u
 meas tran i_before avg i(vin) from=0.5u to=0.95u
-meas tran i_after avg i(vin) from=1.5u to=2.5u
-meas tran kf_a find v(xk.kf) at=1.5u
-meas tran kf_b find v(xk.kf) at=2.5u
-meas tran held_min min v(xk.held) from=1.5u to=2.5u
+meas tran i_after avg i(vin) from=1.2u to=1.6u
+meas tran kf_a find v(xk.kf) at=1.2u
+meas tran kf_b find v(xk.kf) at=1.6u
+meas tran held_min min v(xk.held) from=1.1u to=1.6u
 let return_na = (i_after - i_before)*1e9
 let kf_drift_mv = abs(kf_b - kf_a)*1e3
 let out_bal = $out_bal_s

@@ -38,12 +38,13 @@ xit itail VBNK VSS VSS sg13_lv_nmos w=0.16u l=5u $ 4 nA, the tail unit scaled: K
 * hit. While held, Mb's gate is switched from fb to fa, so the pair stays
 * biased and balanced and KF keeps its charge. The hold comes from HOLD (the
 * discriminator's output) through a capacitor that a 2 nA sink discharges: it
-* starts with every hit, ends when HOLD falls, and lapses by itself about
-* 6 us into a HOLD that stays high. A DC analysis sees no hold at all.
+* starts with every hit, ends when HOLD falls, and lapses by itself 1 to
+* 6 us into a HOLD that stays high, longer than any hit's time over
+* threshold. A DC analysis sees no hold at all.
 xsg gb held fa VSS sg13_lv_nmos w=0.15u l=0.13u $ Mb's gate to fa while held
 xsf gb heldb fb VSS sg13_lv_nmos w=0.15u l=0.13u $ Mb's gate to fb otherwise
 xch hold_ac HOLD cap_cmim w=4u l=4u $ 24 fF: couples HOLD's edges
-xti hold_ac VBNK VSS VSS sg13_lv_nmos w=0.15u l=10u $ about 2 nA: 80 mV/us of decay
+xti hold_ac VBNK VSS VSS sg13_lv_nmos w=0.15u l=10u $ 2 to 13 nA over the corners, above the tail unit's scale at this width
 xip heldb hold_ac VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 xin heldb hold_ac VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
 xhp held heldb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
