@@ -87,6 +87,9 @@ def value_table(specs, values):
     missed = 0
     for spec in specs:
         for where, value, netlist in values.get(spec["name"], []):
+            # a row held only at some corners is not judged at the others
+            if "corners" in spec and where.split()[0] not in spec["corners"]:
+                continue
             if "min" in spec or "max" in spec:
                 met = margin(spec, value) >= 0
                 status = ("met" if met else "missed") + (" (stretch)" if spec.get("stretch") else "")
