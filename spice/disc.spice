@@ -1,24 +1,44 @@
 * Discriminator
 .subckt disc INP INN OUT VDD VSS VBND TA TB
 * input pair, two halves a side
-xM1A TA INP tail VSS sg13_lv_nmos w=1.25u l=1u $ 2.5 um2 a side: ~10 fF on INP, 3.5 mV offset sigma
-xM1B TA INP tail VSS sg13_lv_nmos w=1.25u l=1u $ W/L 1.25: moderate inversion, trim range ~+/-30 mV
-xM2A TB INN tail VSS sg13_lv_nmos w=1.25u l=1u $ matches M1A
-xM2B TB INN tail VSS sg13_lv_nmos w=1.25u l=1u $ matches M1B
-* tail 1.5 uA
-xMT1 tail VBND VSS VSS sg13_lv_nmos w=1u l=2u $ copy of the 0.5 uA bias diode
-xMT2 tail VBND VSS VSS sg13_lv_nmos w=1u l=2u $ copy of the 0.5 uA bias diode
-xMT3 tail VBND VSS VSS sg13_lv_nmos w=1u l=2u $ copy of the 0.5 uA bias diode
+* The pair sits in weak inversion (W/L 2.6) so that its Vgs moves little with
+* current, which keeps both the tail and the pair saturated for an input common
+* mode of 0.45 to 0.72 V at every corner.
+xM1A TA INP tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ 1.26 um2 a half, 2.5 um2 a side: offset no worse than before
+xM1B TA INP tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ two fingers share the drain: less charge on TA
+xM2A TB INN tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ matches M1A
+xM2B TB INN tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ matches M1B
+xMX1 tail tail tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ dummy at the row end, all terminals on the tail
+xMX2 tail tail tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ dummy at the other end
+* tail bias
+* A copy of the VBND diode would carry the tail in moderate inversion, whose
+* saturation needs 0.17 to 0.2 V and leaves no room at a 0.45 V input. The
+* tail is instead mirrored in weak inversion from an eighth of a VBND unit.
+xMS1 feed VBND stack1 VSS sg13_lv_nmos w=1u l=2u $ eight VBND units in series: 75 nA
+xMS2 stack1 VBND stack2 VSS sg13_lv_nmos w=1u l=2u $ unit
+xMS3 stack2 VBND stack3 VSS sg13_lv_nmos w=1u l=2u $ unit
+xMS4 stack3 VBND stack4 VSS sg13_lv_nmos w=1u l=2u $ unit
+xMS5 stack4 VBND stack5 VSS sg13_lv_nmos w=1u l=2u $ unit
+xMS6 stack5 VBND stack6 VSS sg13_lv_nmos w=1u l=2u $ unit
+xMS7 stack6 VBND stack7 VSS sg13_lv_nmos w=1u l=2u $ unit
+xMS8 stack7 VBND VSS VSS sg13_lv_nmos w=1u l=2u $ unit
+xMB1 feed feed VDD VDD sg13_lv_pmos w=0.5u l=2u $ turns the 75 nA around
+xMB2 tailbias feed VDD VDD sg13_lv_pmos w=0.5u l=2u $ 1:1
+xMD tailbias tailbias VSS VSS sg13_lv_nmos w=1u l=1u $ one tail finger as a diode
+* tail 1.55 uA at tt
+xMT1 tail tailbias VSS VSS sg13_lv_nmos w=6u l=1u ng=6 $ 18 fingers in all: weak inversion, saturated from 0.12 V
+xMT2 tail tailbias VSS VSS sg13_lv_nmos w=6u l=1u ng=6 $ DIBL adds 20 to 40 % at a 0.3 to 0.45 V tail
+xMT3 tail tailbias VSS VSS sg13_lv_nmos w=6u l=1u ng=6 $ 1.25 uA at slow_cold, 1.65 uA at fast_cold
 * mirror load, diode on TA
-xM3 TA TA VDD VDD sg13_lv_pmos w=0.4u l=0.7u $ 0.28 um2: TA pole near 1 ns, adds 3 mV offset sigma
-xM4 TB TA VDD VDD sg13_lv_pmos w=0.4u l=0.7u $ Vsg puts TA level with TB at the trip: no Vds offset
+xM3 TA TA VDD VDD sg13_lv_pmos w=1u l=0.25u ng=2 $ W/L 4: Vsg near 0.4 V lifts TA and TB for the pair's headroom
+xM4 TB TA VDD VDD sg13_lv_pmos w=1u l=0.25u ng=2 $ matches M3
 * gain stage
-xM5 Y TB VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ least gate and Miller charge on TB
-xM6 Y VBND VSS VSS sg13_lv_nmos w=0.6u l=2u $ 0.4 uA pull-down sets the slew of Y on firing
+xM5 Y TB VDD VDD sg13_lv_pmos w=1u l=0.13u $ trips with TB near TA, so M3 and M4 see one Vds at the trip
+xM6 Y VBND VSS VSS sg13_lv_nmos w=0.8u l=2u $ 0.65 uA pull-down sets the slew of Y on firing
 * clamps on TB, gated by Y
 * Both are off at the current balance (no offset, no hysteresis) and keep TB
 * within ~0.1 V of its trip level, so neither edge has to slew TB across the rail.
-xMFN VDD Y TB VSS sg13_lv_nmos w=0.15u l=0.13u $ idle: sources the TB deficit
+xMFN VDD Y TB VSS sg13_lv_nmos w=0.3u l=0.3u $ idle: sources the TB deficit; L 0.3 lifts idle TB for M2's headroom
 xMFP tail Y TB VDD sg13_lv_pmos w=0.15u l=0.13u $ fired: sinks the surplus into the tail, no extra supply current
 * level restorer
 * Y rests at 0.0-0.6 V when fired (corner dependent), hence no plain inverter here.
