@@ -410,7 +410,7 @@ def trim(bench, vthr, target=TARGET_E, dynamic=0.0):
 
     dynamic is the expected excess of a hit's threshold over its DC estimate
     at mid-scale. It centres the first search, and stands in for the
-    untrimmed threshold's where OUT is high at rest at mid-scale.
+    sample's own where OUT is high at rest at mid-scale.
     """
     baseline, fires_at_rest = bench.operating_point(UNTRIMMED, vthr)
     bench.vthr = vthr
@@ -426,9 +426,9 @@ def trim(bench, vthr, target=TARGET_E, dynamic=0.0):
 
     if fires_at_rest:
         # no hit can find a threshold under zero; the DC estimate stands in
-        untrimmed = dc_estimate(UNTRIMMED) + dynamic
+        untrimmed = dc_estimate(UNTRIMMED)
         progress(f"OUT is high at rest at mid-scale: untrimmed threshold {untrimmed:.1f} e "
-                 "from the DC estimate and the typical excess")
+                 "from the DC trip point")
     else:
         untrimmed = bench.threshold(UNTRIMMED, vthr, dc_estimate(UNTRIMMED) + dynamic,
                                     UNTRIMMED_NEAR_E, UNTRIMMED_STEPS)

@@ -70,6 +70,39 @@ operating point by gmin stepping, and a reset of the deck for each code
 sources, and one 40 uV sweep about the predicted trip for codes 1 to 14,
 with the two sweeps of the old bench where the trip is not inside it.
 
+**Code picked with the excess of mid-scale.** A hit needs more charge over
+its DC estimate the higher its threshold: 47 e- at 205 e- (seed 1) against
+97 e- at 1000 e- (typical circuit). The trim search corrected every code's
+DC estimate with the excess found at mid-scale, so a sample with a low
+untrimmed threshold was trimmed high: with the trim search of commit 8b9a67c
+the trimmed mean was 1026 e- (29 samples at tt, 45 e- rms). Fix: the excess
+found at the picked code rechecks its neighbours, and a neighbour predicted
+nearer the target is bisected too (mean 1012 e-, 47 e- rms, 30 samples).
+
+**Sample that fires at rest.** With VTHR from the charge scan, 4.8 mV lower
+than before at tt, seed 12 has OUT high at rest at code 8, and the trim
+search stopped there. Fix: such a sample's untrimmed threshold is its DC
+estimate, a negative number (-62 e- for seed 12, said in the log), and the
+trim goes on to the code that brings it up, with the typical circuit's excess
+in place of its own.
+
+**Operating point by gmin stepping in some samples.** For 7 of 30 samples
+the operating point of every transient needed gmin stepping from the bench's
+nodesets, 0.8 s a hit against 0.45 s. Fix: where the operating point at a
+code needs stepping, the trim search loads the deck again with a nodeset on
+every node at that solution (the same seed gives the same draws, which the
+CSA output is checked to show); seed 3 went from 35 to 29 s.
+
+**Hard points where OUT flips in a DC sweep.** The first sweep point past the
+trip cannot start from the point before it, and ngspice's fallback, an
+operating point by dynamic gmin stepping, takes 1000 to 8000 iterations
+there, in about a third of the sweeps at random. Plain gmin stepping in ten
+steps (gminsteps=10) halved that at tt but ran into the transient fallback
+at nearly every point at slow_cold, and disabling gmin stepping ended in the
+transient fallback with the CSA output off its baseline at one point at
+slow_cold. Both were dropped; the DAC bench now checks the baseline at every
+point of a sweep, not only at its ends.
+
 ## ngspice
 
 **Plot names in conditions.** `{$plot}.vector` is expanded in `let` but not
