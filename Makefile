@@ -10,7 +10,7 @@ export KLAYOUT_PATH
 DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
 DRAWN := $(filter-out picture,$(DRAWN))
 
-.PHONY: typ test unit signoff layout extract pictures corners crossings mc spread headroom clean
+.PHONY: typ test unit signoff layout extract pictures corners crossings mc spread hysteresis headroom clean
 
 # whole channel at typical
 typ:
@@ -66,6 +66,10 @@ mc:
 # threshold spread by matched group, 20 samples at tt: docs/records/spread.md
 spread:
 	$(PYTHON) -m albpixelfront.records spread
+
+# double firing with input noise, 20 hits each of 2000 and 10000 e-: docs/records/hysteresis.md
+hysteresis:
+	$(PYTHON) -m albpixelfront.records hysteresis
 
 # operating-point headroom at the corners and at fast devices hot
 headroom:

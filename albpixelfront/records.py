@@ -34,6 +34,11 @@ RECORDS = {
         "about": "The threshold's trip point at mid-scale with one matched group mismatched at a time, "
                  "20 fixed seeds at tt.",
     },
+    "hysteresis": {
+        "runs": [("records/hysteresis.toml", ["double_fire"], "tt", "0")],
+        "about": "Trains of 20 hits of 2000 and of 10000 e- at tt with seeded noise at IN, "
+                 "sized from the noise bench; OUT pulses counted per hit.",
+    },
     "mismatch": {
         "runs": [("signoff/albpixelfront.toml", ["trim", "dac"], "tt", "100")],
         "about": "The fixed-seed mismatch run of the trim search and the DAC at tt.",
