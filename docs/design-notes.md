@@ -119,6 +119,366 @@ gates the plain operating point at slow_cold fell to gmin stepping and
 settled with the CSA output at the rail (base_op 1.08 V), which the benches'
 check caught. Fix: nodesets on F, the timer node and OUT as well.
 
+## Discriminator, second cut
+
+**Input device short of saturation at the slow corners.** xm2a, the VTHR
+side of the input pair, sat 6 mV past its bar at slow_hot (docs/headroom.md
+of commit 2492541) and -5 mV at ss, 70 C, 1.08 V with the repaired
+Krummenacher feedback. Its drain, TB, is one load Vsg under VDD, and its tail
+sat on a copy of the VBND diode in moderate inversion. Fix: the tail is
+mirrored in weak inversion (eighteen 1 um fingers from a one-finger diode fed
+by a stack of eight VBND units), the pair runs at W/L 2.6 in weak inversion,
+the load at W/L 4 for a lower Vsg, and a longer idle clamp lifts TB; dummies
+close the pair's row. Least margin of the headroom bench 33 mV at ss, 0 C,
+1.08 V (signoff/headroom.toml at the four corners, both temperatures and both
+supplies, on the commit that took the redrawn discriminator).
+
+## Trim DAC layout
+
+### Circuit
+
+**Units out of saturation in the headroom bench's idle state.** With VTHR at
+the fixture's 0.62 V, about 70 mV (2800 e-) above the baseline at ff, 70 C,
+the unit margin is 50 mV at code 8 (the figure in docs/headroom.md) but
+falls to -150 mV at code 15 (ff, 1.32 V, 70 C) and -119 mV (ff, 1.08 V,
+70 C). The pair then gives M1 less current than the DAC steers into TA, so
+TA rises until the units starve (TA 1.22 V at 1.32 V). No unit size can
+serve that state. In the states that set the threshold the margins hold:
+at least 89 mV at the trip point of every code and at least 78 mV idle at
+a 1000 e- threshold (VTHR 25 mV over the baseline), at every locked corner
+and crossing run. No change was made.
+
+**Headroom for TA up to 1.05 V.** With W = 0.3 um the units keep 30 mV past
+their bar only while VDD - TA is at least 0.275 V at ff or sf, 70 C
+(0.255 V at tt, 0.235 V at ss, 0 C), from a sweep of one unit against its
+drain at the bias line's current. At 1.32 V that is TA up to 1.045 V, less
+the on-switch drop (up to 5 mV at the trip), so about 21 mV is left at
+TA = 1.05 V. Units of W = 0.4 and 0.5 um (L = 10 um) reach TA = VDD - 0.265
+and VDD - 0.255 V, with sigma(I)/I of 1.7 and 1.55 % against 1.94 % (200
+units of the kit's mismatch model at tt) and t_fire 10.25 and 10.41 ns
+against 10.08 ns at tt (hit bench). They were not kept: the gain is 10 to
+20 mV at a level that the present discriminator does not reach (TA at most
+0.995 V at ff, 1.32 V, 70 C), and the planted fault
+tests/faults/dac_msb_seven_units.patch carries the unit width in its context
+lines, so it would no longer apply. The discriminator must keep
+VDD - TA and VDD - TB at 0.28 V or more at ff and sf, 70 C.
+
+**MSB switch in saturation at ss, 1.08 V, 0 C.** The switch that steers
+eight units to TB carries 256 nA with Vgs - Vth of only 22 mV, so it drops
+133 mV at the trip and 187 mV idle, more than its Vdsat of 0.116 V: it works
+as a cascode, not in triode. The units behind it keep at least 219 mV of
+margin there, because TA and TB sit low at that corner, so the current is
+unchanged. No change was made; a wider switch would halve the drop at the
+cost of drain charge on TB.
+
+**dac bench without a figure at slow_cold.** With the two end dummies in
+the schematic (they carry no current), the first point of the coarse sweep
+of code 12, 80 mV above the baseline, converged only through ngspice's
+transient fallback, and the bench rightly refused the sweep, so dac_dnl and
+dac_range had no figure at slow_cold (`signoff sim
+signoff/albpixelfront.toml dac --corner slow_cold --samples 0`). Units of
+W = 0.4 um (code 12) and 0.5 um (three sweeps) failed the same way, and so
+did the extracted layout in the channel (code 13), while the schematic
+without dummies converged. At that start TA rides up until the units
+starve, as in the first entry. In scratch copies of benches/dac.sp a coarse
+window of +/-45 mV, or a coarse sweep starting 20 mV above the previous
+code's trip, brought every sweep of the schematic through (dnl_max_lsb
+0.0465, range_e 1129 e-), but the second still lost codes 9, 10 and 12 of
+the extracted layout, some in the fine sweeps 2.5 mV from the trip. The
+operating point after each `reset` near the trip is fragile at slow_cold
+whatever the window. The bench is not part of this block and was not
+changed.
+
+### Layout
+
+**Track coupling slowed firing.** In the first drawing the group tracks sat
+0.45 um apart and ran the whole width of the array. The extracted nodes
+behind the switches came to 8.6 fF (n3), 7.5, 7.0 and 4.6 fF (n0), with TA
+at 4.7 and TB at 4.1 fF, mostly coupling between neighbouring tracks and
+drops. These nodes reach TA or TB through the on-switches, so with the
+extracted DAC in the channel (a scratch copy of the models configuration
+with the tdac layout key) t_fire at tt rose from 10.08 ns on the schematic
+to 14.67 ns (hit bench). Fix: tracks and buses 1 um apart, each track only
+as long as its group, no track for the single LSB unit, the MSB track
+nearest the array so that the drops beside it are short, and drops 0.16 um
+wide. The nodes are now 3.6, 3.3, 2.7 and 1.6 fF, TA 2.9 and TB 2.1 fF, and
+t_fire is 12.58 ns at tt and 12.45 ns at slow_hot (10.08 and 10.83 ns on the
+schematic). The 3 fF wire estimate on TA and TB in spice/channel.spice does
+not cover this wiring inside the DAC.
+
+**Metal1 area of the inverter supply vias.** The pads under the vias from
+the inverter sources to the Metal2 supply were 0.061 um2 against 0.09 um2
+(M1.d). Fix: the pads run 0.2 um further up.
+
+**Metal2 end cover at the VBPD vias.** The VBPD track ended 0.035 um past
+the vias at the gate contacts (M2.c1, 0.05 um). Fix: the track runs 0.3 um
+past them.
+
+**Buried-layer notch at the well tap.** The nBuLay that ntap1 draws around
+itself and the one that the well generates 1 um inside its edge left a gap
+under 1.5 um at both ends of the tap (NBL.b). Fix: the tap starts 1.25 um in
+from the well's edges, and the well ends at the tap's own well edge, so the
+tap's buried layer sits on the generated one.
+
+## Krummenacher layout
+
+### Schematic
+
+**Halves would break the channel benches.** Splitting xia, xib, xfa and xfb
+into named halves in spice/krum.spice breaks benches/opcheck.spice, which
+reads `@n.xch.xkrum.xib...[ids]`, and the device list of benches/headroom.sp.
+Fix: the four devices stay whole in the schematic; the layout draws each as
+two halves in parallel, which LVS merges. Only the dummies were added (four
+follower dummies tied whole to fa or fb, two integrator dummies on ia with
+their gates on itail).
+
+**Extracted devices lose their names.** With the drawn block in the channel
+(a scratch copy of signoff/albpixelfront.toml with a krum layout key) every
+channel bench stops in benches/opcheck.spice: `no such device
+n.xch.xkrum.xib`. The extracted netlist numbers its devices (xib is X25 and
+X33, xlb is X31). Not fixed here: opcheck is not part of this block. With
+those two probes renamed in a scratch copy, the channel works on the
+extracted block (below).
+
+### Layout
+
+**Area set by the capacitors.** Ckf, Ckg and Ct are 440 um2 of MIM. With
+0.6 um of Metal5 around each, 1.72 um between top plates (TopMetal1 1.64 um
+apart) and the towers that bring kf and kg down beside the supply plate, no
+arrangement under 27.5 um high holds them in less than about 550 um2; 18 x
+18 um and 10 x 10 um squares would need 30.9 um of height. Fix: Ckf drawn
+20.45 x 15.845 um and Ckg 14.73 x 6.79 um, the same areas (324.0 and 100.0
+um2; the perimeter term moves C by under 0.2 %). The block is 22.8 x 25.55
+um = 582.7 um2, against the 440 um2 aimed at; the devices alone fit in about
+22 x 21 um.
+
+**Bent resistor length.** The kit's rhigh cell with five bends reports its
+stripe length (16.1 um) and b = 5, which the model turns into 100.0 um of
+effective length; the schematic's straight l = 100u would have disagreed
+with the extraction. Fix: the schematic gives the cell's l = 16.1u, b = 5.
+
+**Resistor implant against the mirror's.** The rhigh heads came 0.09 um from
+the pSD of xpc and the mirror load (pSD.b, 0.31 um). Fix: the PMOS rows sit
+0.25 um higher.
+
+**Implant gap between xm2 and the timer PMOS.** 0.30 um of pSD gap (pSD.b).
+Fix: one pSD rectangle over the timer PMOS, 0.35 um from xm2.
+
+**Gate pads beside stripes.** A 0.3 um pad under a 0.15 um device sat 0.125
+um from its own stripes (M1.b). Fix: pads 0.33 um below the active, and no
+stripe routed through the pad row.
+
+**Well tap over xpc's gate pads.** The tap, placed 1.25 um in from the well
+edge as in the DAC, crossed xpc's gate contacts. Fix: the tap starts right
+of xpc.
+
+**TopMetal1 tabs.** The tab down to the tmr tower was 1.26 um wide and the kg
+tab ran past the edge of Ckg's top plate (TM1.a). Fix: tabs 1.64 um wide,
+the kg tower inside the plate's height.
+
+**Ct's plate open.** LVS found Ct's ground plate on its own net. Fix: a via
+stack from the plate down to the top ground rail.
+
+**OUT loaded by its bus.** The first extraction gave OUT 15.2 fF of wiring,
+8.7 fF of it to the VREF bus running beside it over the whole width, and
+t_fire at tt rose from 15.16 ns (krum schematic) to 16.83 ns with the
+extracted block in the channel. Fix: each gate bus ends at its last gate,
+0.2 um wide, the VREF and OUT joins 1 um apart and the pins on the joins:
+OUT 8.4 fF, t_fire 16.22 ns at tt and 13.07 ns at slow_cold (hit bench, the
+scratch configuration above).
+
+### Found outside this block
+
+- benches/headroom.sp probes `xtdac.xu1` by name, so once the DAC was drawn
+  it gave no figure. Fix: the headroom bench and its rows moved to
+  signoff/headroom.toml, which lists no layout.
+- saturation_margin missed on xdisc.xm2a (0.0286 V at tt, 70 C, 1.08 V and
+  -0.0049 V at slow_cold, 70 C, 1.08 V). Fix: the redrawn discriminator
+  (above).
+
+### Capacitor-coupled hold (redrawn)
+
+**The hold lapses early at fast_cold.** After the hold section was redrawn
+to match the schematic (Ch from HOLD to hold_ac, the sink xti on hold_ac,
+the inverter xip/xin), `signoff run signoff/krum.toml` has DRC clean, LVS
+matching and return_current met at tt (5.96 nA) and slow_cold (5.84 nA),
+but fast_cold prints no figure: held falls at 2.08 us, 1.08 us after HOLD
+rises, so the bench's held_min check (1.5 to 2.5 us) fails. The schematic
+fails the same way (`signoff sim signoff/krum.toml krum_return --corner
+fast_cold --samples 0 --schematic`: held falls at 2.16 us). Cause: xti, 0.15
+um wide, sinks 12.8 nA at fast_cold (6 nA or so at tt), not the 2 nA that the
+schematic's comment gives, because a 0.15 um device does not scale from the
+1 um tail unit. The drawing also lowers the coupled step on hold_ac (peak
+1.03 V against 1.14 V at tt) by its wiring and gate load. Fix: the hold need
+only outlast a hit (under 0.5 us for 20000 e-), so the circuit stays; the
+schematic's comments now give the sink's real current and a lapse of 1 to
+6 us, and the block bench measures the return current 0.2 to 0.6 us after
+the step, inside the shortest hold (signoff run signoff/krum.toml: SIGNOFF
+PASS).
+
+## Amplifier layout
+
+### Schematic
+
+**Two 10 x 10 um capacitors and Cf do not stack in 25 um.** With 0.6 um of
+Metal5 around each plate and 1.64 um between top plates, two 10 um squares
+and Cf need 26.2 um of height, and each top plate at its own potential
+needs a tower beside the supply plate. Fix: xcp and xcb drawn 11.12 x
+8.995 um (100.0 um2, the same area) with VDD as their top plate, one
+TopMetal1 sheet over both and one tower; each filtered bias net is the
+bottom plate of its capacitor and reaches it by a Via4 in the plate's
+margin. The schematic lists VDD first (the top plate) and the drawn sizes.
+
+**Bent resistor length.** The resistors are rhigh cells of eight 11.9 um
+stripes (b = 7); the schematic gives l = 11.9u, b = 7, which the model
+turns into 99.94 um, as in docs/notes-krum.md.
+
+**xm4 as two fingers.** xm4 sits in one PMOS row with a finger of xm5, at
+that row's 2 um finger width. The schematic gives ng = 2 (w = 4u as
+before). xm5 is drawn as three 4 um fingers and one 2 um finger (14 um),
+which LVS merges; its schematic line is unchanged.
+
+### Layout
+
+**Drawing grid.** Cf's position came from the capacitor length
+100/11.12 um, 1 nm off the 5 nm grid, and every device placed from it was
+off grid (signoff run, drc: Offgrid on nine layers). Fix: the capacitor
+length and the IN level are rounded to 5 nm.
+
+**TopMetal1 notches.** The supply tower's tab stood 0.93 um out of the
+supply sheet's edge, and the IN tab stopped 5 nm short of Cf's own top
+metal, which the PCell draws only 1.26 um wide (TM1.a, 1.64 um). Fix: the
+supply tab is flush with the sheet's left edge; the IN tab covers Cf's
+whole top metal at 1.64 um of height.
+
+**Metal2 area at CG.** The CG via's pad was 0.09 um2 (M2.d, 0.144 um2).
+Fix: the pad runs 0.25 um further up.
+
+**Gain lost to the capacitor's edge.** The extraction gives 0.27 fF from
+IN to FB beside the MIM device itself, about 5 % of Cf; moving the IN tab
+off the bottom plate's margin changed it by under 1 %, so it comes from
+Cf's own edges. The charge gain falls from 27.44 to 25.92 uV/e- at tt
+(24.89 to 23.62 at slow_cold, 30.47 to 28.62 at fast_cold; `signoff sim
+signoff/csa.toml csa_gain --corner tt,slow_cold,fast_cold --schematic`
+against `signoff run signoff/csa.toml`). Not fixed: the rest of IN's wiring
+is 1.4 fF, against the sensor's 80 fF.
+
+## Benches and trim search, second cut
+
+**Typical threshold 23 % over its setting.** With VTHR at the baseline plus
+the CSA step of a 1000 e- hit, the circuit without mismatch at code 8 fired
+at 1225 e- at tt (trim session, charge bisection at VTHR 0.6136 V). At code 8
+the DC trip lies 2.55 mV under the baseline (116 e-: half an LSB of the DAC
+and the discriminator's own offset), and a hit needs 111 e- more than its DC
+level because the CSA peak is brief.
+Fix: benches/threshold.spice bisects VTHR until a hit of exactly 1000 e-
+(true charge) just fires, then bisects the charge at that VTHR as a check,
+at each deck's own corner; the trim search does the same in the typical
+circuit. At tt VTHR is 0.60874 V and the check gives 996.9 e- (6 e-
+resolution), in the hit bench and in the trim search alike.
+
+**Gain read high when the discriminator fired.** A discriminator that fires
+kicks the CSA output up by 2 to 4 mV. The trim search measured each
+sample's gain with a 1000 e- hit at the working VTHR, so every sample whose
+threshold was under 1000 e- read 24 to 26 uV/e in place of 22 uV/e (seeds 1,
+2, 3 and 5 of the first cut). Its code thresholds were then squeezed by the
+same factor, and seed 1 was trimmed to 1190 e- (code 12 picked from an
+estimate of 1057 e-). The calibration of the decks had the same fault where
+the 1000 e- peak passed the fixed VTHR of 0.62 V: at slow_hot the gain read
+20.93 in place of 19.88 uV/e and the ENC 133.8 in place of 140.8 e- rms, at
+slow_cold 21.36 in place of 20.95 uV/e (noise bench, commit 386440e against
+this one). Fix: both gain runs hold VTHR 0.1 V over the baseline and fail if
+OUT rises.
+
+**Injected charge read 0.3 % low in the calibration.** The integral of the
+injection current stopped 20 ns after the edge, while IN was still 0.3 mV
+under its rest level, so 3 e- of the 1000 e- had not yet passed the
+injection capacitor (1054.7 e- against 1057.9 e- at tt). Fix: the integral
+runs to 200 ns after the edge, where IN is back within 0.03 mV.
+
+**Untrimmed mean of the first cut over the typical circuit.** The 30-sample
+run of commit 39339b3 gave a mean of 1339 e- before trim, 114 e- over the
+typical circuit's 1225 e-. The same netlist with seeds 31 to 60 gives
+1109 e-, and seeds 1 to 60 together 1224 e- (60 samples, standard error
+62 e-). Commit 386440e, which only moved the four DAC diode units from the
+bias block into the DAC and so hands the draws of each seed to other
+devices, gives 1193 e- for seeds 1 to 30. With a spread of 447 e- the
+standard error of a 30-sample mean is 82 e-, so the shift was 1.4 standard
+errors of one draw, not a property of the circuit or of the search. Runs:
+charge bisection, DC trip point and operating point of each sample with the
+first cut's trim search settings (0.3 ns steps, VTHR 0.61355 V), seeds 1 to
+60 on each netlist.
+
+**Operating point by gmin stepping in every run.** From the old nodeset the
+plain operating point gave up after 100 iterations for most VTHR values near
+the trip (1500 iterations by gmin stepping), so each 90 ns hit of the trim
+search cost 1.0 s, of which 0.7 s was its operating point, and each DAC
+sweep began the same way. Fix: the nodeset also starts the discriminator in
+its idle state (OUT low), which makes the same operating points converge in
+about 25 iterations. The checks that judge the result are unchanged.
+
+**Trim search three times too slow.** A sample took 99 to 104 s at tt (commit
+386440e, seed 1 and 2, one core): 25 transients of 300 ns with a fine-step
+gain run of 12 s, 43 resets of the deck at 0.2 s each, and 32 sweeps for the
+trip points of all 16 codes. Fix: hits at 10 ns in a 90 ns window, the gain
+run at 0.1 ns steps (the charge integral is the same to 0.02 %), sources
+driven by alter with a reset only when the code changes, searches bracketed
+about their estimates, and trip points only for code 8, code 15 and the
+codes about the one picked.
+
+**DAC bench three times too slow.** 32 sweeps, each starting with an
+operating point by gmin stepping, and a reset of the deck for each code
+(33 s at tt). Fix: the nodeset above, the code set by alter on the pin
+sources, and one 40 uV sweep about the predicted trip for codes 1 to 14,
+with the two sweeps of the old bench where the trip is not inside it.
+
+**Code picked with the excess of mid-scale.** A hit needs more charge over
+its DC estimate the higher its threshold: 47 e- at 205 e- (seed 1) against
+97 e- at 1000 e- (typical circuit). The trim search corrected every code's
+DC estimate with the excess found at mid-scale, so a sample with a low
+untrimmed threshold was trimmed high: with the trim search of commit 8b9a67c
+the trimmed mean was 1026 e- (29 samples at tt, 45 e- rms). Fix: the excess
+found at the picked code rechecks its neighbours, and a neighbour predicted
+nearer the target is bisected too (mean 1012 e-, 47 e- rms, 30 samples).
+
+**Sample that fires at rest.** With VTHR from the charge scan, 4.8 mV lower
+than before at tt, seed 12 has OUT high at rest at code 8, and the trim
+search stopped there. Fix: such a sample's untrimmed threshold is its DC
+estimate, a negative number (-62 e- for seed 12, said in the log), and the
+trim goes on to the code that brings it up, with the typical circuit's excess
+in place of its own.
+
+**Operating point by gmin stepping in some samples.** For 7 of 30 samples
+the operating point of every transient needed gmin stepping from the bench's
+nodesets, 0.8 s a hit against 0.45 s. Fix: where the operating point at a
+code needs stepping, the trim search loads the deck again with a nodeset on
+every node at that solution (the same seed gives the same draws, which the
+CSA output is checked to show); seed 3 went from 35 to 29 s.
+
+**Hard points where OUT flips in a DC sweep.** The first sweep point past the
+trip cannot start from the point before it, and ngspice's fallback, an
+operating point by dynamic gmin stepping, takes 1000 to 8000 iterations
+there, in about a third of the sweeps at random. Plain gmin stepping in ten
+steps (gminsteps=10) halved that at tt but ran into the transient fallback
+at nearly every point at slow_cold, and disabling gmin stepping ended in the
+transient fallback with the CSA output off its baseline at one point at
+slow_cold. Both were dropped; the DAC bench now checks the baseline at every
+point of a sweep, not only at its ends.
+
+### ngspice
+
+**Plot names in conditions.** `{$plot}.vector` is expanded in `let` but not
+in the condition of `if`, which then reads a vector named `{tran3}.x`. Fix:
+copy it with `let` first.
+
+**Six digits through `$&`.** A vector substituted with `$&` prints six
+significant digits, 1 uV of VTHR, which the threshold search accepts.
+
+**Source changes without a reset.** `alter vinj dc = X` and
+`alter @vinj[pwl] = [ ... ]` change a source without re-reading the deck.
+The DC value must change with the waveform, since the operating point of a
+transient takes the DC value and the first time point the waveform's.
+
 ## Discriminator and DAC
 
 The figures in this section come from the discriminator's and the DAC's own

@@ -1,17 +1,33 @@
 # Design review findings
 
-The plan was reviewed before any circuit existed; its nine findings (DR1 to
-DR9) are answered below by a test or a run of this project. Status is as of
-the sign-off run recorded in README.md.
+The plan was reviewed before any circuit existed (DR1 to DR9), and the first
+cut was reviewed again after it met every row at the four locked corners (R1
+to R7, and the crossed corners). Each finding is answered below by a test or
+a run of this project. Status is as of the runs named in each row.
+
+## Review of the plan
 
 | # | finding | answered by | status |
 |---|---|---|---|
-| DR1 | Krummenacher pair without drain-source voltage | Matched NMOS source followers ahead of both pair gates (spice/krum.spice) move the tail down; `make headroom` writes docs/headroom.md, every node and every device's Vds beyond Vdsat at the four corners and at ff, 70 C | Met at the four locked corners (IN less tail 0.158 V or more, docs/headroom.md). Open at ff, 70 C (0.026 V), listed as headroom_fast_hot in signoff/pending. The model's fitted return current is not built yet (dr1_return_current) |
-| DR2 | CSA output load three times the plan | hit bench at every corner (rows t_fire_typ, t_fire) with the estimated wire loads; the noise and calibration runs print the gain they divide by (gain_uv_per_e) | Met on the schematic; the extracted layout is not drawn yet |
-| DR3 | Bias-chain noise in the CSA load | RC low-pass (rhigh, cap_cmim) on VBP and VBPB inside the CSA; the noise bench's post script prints the ten largest device contributions at every corner | Met: the bias chain's largest device (xbias.xp1) carries 1.2 % of the output noise power at tt, within the plan's 20 e- of about 120 e- (noise bench, CI run of commit 39339b3) |
-| DR4 | Discriminator release stretches TOT | follower clamps and a gated restorer in spice/disc.spice; hit and tot print fire_delay_ns and release_delay_ns | Met on the schematic; the model's fire and release terms come with the model |
-| DR5 | Benches at an unchecked operating point | benches/opcheck.spice, included by every channel bench: op, a 3 us settling run, baseline within 1 mV, KF drift under 0.1 mV/us, Mb within 10 % of Ib_ref, OUT low; a bench prints no figure otherwise | Met in every bench |
+| DR1 | Krummenacher pair without drain-source voltage | The return device's drain is F, one PMOS Vsg above IN, joined to IN by a PMOS diode (spice/krum.spice); the headroom bench prints F less the tail (row krum_window of signoff/headroom.toml) at the four corners with temperature and supply at both ends, and `make headroom` writes docs/headroom.md | Met on the schematic, see R1. The model's fitted return current is not built yet (dr1_return_current in signoff/pending) |
+| DR2 | CSA output load three times the plan | hit bench at every corner (rows t_fire_typ, t_fire) on the extracted amplifier, Krummenacher, discriminator and DAC with the estimated wire loads between blocks; the calibration prints the gain it divides by (gain_uv_per_e) | Met on the extracted core, see README.md's table |
+| DR3 | Bias-chain noise in the CSA load | RC low-pass (rhigh, cap_cmim) on VBP and VBPB inside the CSA; the noise bench's post script prints the ten largest device contributions at every corner | Met: no bias device is among the ten largest at tt. The largest is the compensation device xm2 (24.5 % of the output noise power at tt, CI run named in README.md) |
+| DR4 | Discriminator release stretches TOT | follower clamps and a gated restorer in spice/disc.spice; hit and tot print fire_delay_ns and release_delay_ns | Met on the extracted core; the model's fire and release terms come with the model |
+| DR5 | Benches at an unchecked operating point | benches/opcheck.spice, included by every channel bench: op, a 3 us settling run, baseline within 1 mV, KF drift under 0.1 mV/us, the integrating pair's gates within 20 mV of each other, OUT low; a bench prints no figure otherwise. The pair's balance is read from node voltages, since an extracted netlist renumbers its devices | Met in every bench |
 | DR6 | "Did not fire" read from a stale measure | firing from the maximum of OUT over the window in every deck and in albpixelfront.measure.fired; tests/test_measure.py feeds a quiet record after one that fired, and a record that stops short | Met |
-| DR7 | Nets between blocks never extracted | estimated wire loads in spice/channel.spice (IN 10 fF, CSA output 5 fF, TA and TB 3 fF) | Estimates in place; the check against the drawn channel comes with the layout |
-| DR8 | Trim range thin at fast_cold | dac bench at every corner (row dac_range) | Met on the schematic: +/-1128 e- at fast_cold, the least of the four corners (CI run of commit 39339b3) |
-| DR9 | Trim search too slow as one process per step | one libngspice session per sample (albpixelfront/session.py, albpixelfront/trim.py); CI's time of the trim bench is recorded in README.md | Met: 30 samples of 95 to 162 s of one core each (CI run of commit 0691b1e), done 8 minutes into a 13 minute sign-off on 8 cores (CI run of commit 39339b3) |
+| DR7 | Nets between blocks never extracted | estimated wire loads in spice/channel.spice (IN 10 fF, CSA output 5 fF, TA and TB 3 fF); the blocks' own wiring is now extracted | Estimates in place between blocks; the check against the drawn channel comes with the channel's layout (layout_channel in signoff/pending) |
+| DR8 | Trim range thin at fast_cold | dac bench at every corner (row dac_range) | Met, see README.md's table |
+| DR9 | Trim search too slow as one process per step | one libngspice session per sample (albpixelfront/session.py, albpixelfront/trim.py) | Met, see R5 |
+
+## Review of the first cut
+
+| # | finding | failing case | fix | test or run | status |
+|---|---|---|---|---|---|
+| R1 | The Krummenacher tail crosses IN at fast devices hot | ff, 70 C: tail 0.026 V under IN, Ma conducts backwards, TOT(10000 e-) 70.5 ns against 150.9 ns at tt (commit 4bc86ee) | Ma and the compensation device meet at F, which a PMOS diode on IN joins to IN, so the tail has to sit under F (0.19 V or more) rather than under IN; VREF stays a global reference, because an in-pixel replica of IN moved the baseline by 17 to 27 mV rms (docs/design-notes.md) | rows krum_window and saturation_margin (signoff/headroom.toml, temperature and supply at both ends at each corner), row tot_fast_hot (tot bench at ff, 70 C, 1.08 and 1.32 V, at least 75 % of tt's 181.6 ns), docs/headroom.md, docs/records/crossings.md | FIG_R1 |
+| R2 | A hit is lost after a large one | tt, 10 nA: the CSA output 6.4 mV (about 290 e-) low 1 us after a 20000 e- hit, and a 1300 e- hit there does not fire | The integrator has a pair of its own, and while the discriminator fires its Mb gate is switched to the reference side, so KF keeps its charge; the hold comes from OUT through a capacitor, so no DC analysis sees it, and lapses by itself 1 to 6 us into an OUT that stays high | benches/twohit.sp (shift at 0.5, 1 and 2 us, and whether a 1300 e- hit there fires); row baseline_after_hit, at most 100 e- at 1 us at every corner | FIG_R2 |
+| R3 | The global threshold is off centre | VTHR = baseline + the 1000 e- peak fired the typical circuit at 1225 e- at code 8 | benches/threshold.spice bisects VTHR until 1000 e- (true charge) just fires at code 8 at each deck's own corner, and the trim search does the same in the typical circuit; the first cut's untrimmed mean sat 114 e- over the typical circuit by the draw of its 30 seeds (seeds 31 to 60 give 1109 e-, docs/design-notes.md) | every channel bench prints vthr_found and thr_found_e; docs/records/mismatch.md | FIG_R3 |
+| R4 | The untrimmed spread is 447 e- rms; the trim reaches 2.2 sigma | 30 samples at tt, commit 39339b3 | no current ratio sets the baseline any more (the integrator's own pair and mirror); larger followers | `make spread` (one matched group's mismatch at a time, docs/records/spread.md); docs/records/mismatch.md; row dac_range at every corner | FIG_R4 |
+| R5 | CI too slow | 31 minutes on 8 cores, trim samples 265 to 408 s | trim: hits of 90 ns from the operating point, sources driven by alter, trip points only about the code picked; dac bench: codes set by alter, one sweep about each predicted trip (docs/design-notes.md) | the same seed measured with both versions, one after the other on one core | FIG_R5 |
+| R6 | Saturation margins at the slow corners | xkrum.xtail 2 mV, xcsa.xm4 20 mV, xdisc.xm2a 6 mV past the bar | booster source twice as wide; Krummenacher tail units in weak inversion and followers resized; discriminator redrawn for headroom | row saturation_margin (signoff/headroom.toml); docs/headroom.md; docs/records/crossings.md | FIG_R6 |
+| R7 | No hysteresis | noise on the trailing edge could fire the discriminator twice | none needed if no hit fires twice | `make hysteresis`: 20 hits each of 2000 and 10000 e- at tt with seeded noise at IN sized from .noise, OUT pulses counted per hit (docs/records/hysteresis.md) | FIG_R7 |
+| X | Crossed corners | corners between the locked ones: ss 0 C 1.32 V; ff 70 C 1.08 and 1.32 V; sf and fs at 0, 27 and 70 C; transistors against passives | mended where a case failed, see the status | `make crossings` (docs/records/crossings.md) | FIG_X |
