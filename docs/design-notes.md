@@ -109,6 +109,17 @@ whether a 1300 e- hit there fires. Attempts:
   Shift at 1 us: 2 to 27 e- at the four corners, 39 and 57 e- at ff, 70 C
   (1.32 and 1.08 V).
 
+**Stretch ENC missed at tt.** With the Krummenacher repairs the ENC at tt
+rose from 122 e- (first cut) to 136 e- on the extracted core, against the
+stretch row's 130 e- (binding row 180 e-: met). The compensation device xm2
+now carries the return pair's rest current as well as the leakage, 17 to
+27 nA, and is the largest source at the CSA output (24.5 % of the output
+noise power at tt), ahead of the leakage's own shot noise (14 %); the 2 nA
+sink that keeps the diode into IN conducting adds 7 % (noise bench's post
+script). Not fixed: two compensation devices in series would halve xm2's
+share but left the integrating pair 7 mV short of saturation at ss, 70 C,
+1.08 V when tried; the sink could run at 1 nA. The stretch row gates nothing.
+
 **A port and a node of one name.** The first hold circuit named its internal
 node `hold` beside the port `HOLD`; SPICE names are not case-sensitive, so the
 hold inverter drove the discriminator's output and OUT stuck high after the
