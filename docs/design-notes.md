@@ -118,7 +118,8 @@ noise power at tt), ahead of the leakage's own shot noise (14 %); the 2 nA
 sink that keeps the diode into IN conducting adds 7 % (noise bench's post
 script). Not fixed: two compensation devices in series would halve xm2's
 share but left the integrating pair 7 mV short of saturation at ss, 70 C,
-1.08 V when tried; the sink could run at 1 nA. The stretch row gates nothing.
+short of saturation at ss, 70 C, 1.08 V; the sink could run at 1 nA. The
+stretch row gates nothing.
 
 **A port and a node of one name.** The first hold circuit named its internal
 node `hold` beside the port `HOLD`; SPICE names are not case-sensitive, so the
