@@ -117,9 +117,9 @@ now carries the return pair's rest current as well as the leakage, 17 to
 noise power at tt), ahead of the leakage's own shot noise (14 %); the 2 nA
 sink that keeps the diode into IN conducting adds 7 % (noise bench's post
 script). Not fixed: two compensation devices in series would halve xm2's
-share but left the integrating pair 7 mV short of saturation at ss, 70 C,
-short of saturation at ss, 70 C, 1.08 V; the sink could run at 1 nA. The
-stretch row gates nothing.
+share but, tried before the diode into IN was added, left the integrating
+pair 7 mV short of saturation at ss, 70 C, 1.08 V; the sink could run at
+1 nA. The stretch row gates nothing.
 
 **A port and a node of one name.** The first hold circuit named its internal
 node `hold` beside the port `HOLD`; SPICE names are not case-sensitive, so the
