@@ -9,7 +9,7 @@ top = ly.create_cell("disc")
 
 ACTIV, POLY, CONT, M1, M2, M3 = (ly.layer(1, 0), ly.layer(5, 0), ly.layer(6, 0),
                                  ly.layer(8, 0), ly.layer(10, 0), ly.layer(30, 0))
-VIA1, VIA2, NWELL = ly.layer(19, 0), ly.layer(29, 0), ly.layer(31, 0)
+VIA1, VIA2, NWELL, PSD = ly.layer(19, 0), ly.layer(29, 0), ly.layer(31, 0), ly.layer(14, 0)
 PIN = {M1: ly.layer(8, 2), M2: ly.layer(10, 2), M3: ly.layer(30, 2)}
 TEXT = {M1: ly.layer(8, 25), M2: ly.layer(10, 25), M3: ly.layer(30, 25)}
 
@@ -41,8 +41,8 @@ def via2(x, y):
     box(M3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
+# Metal1 to Metal3 at one point, with enough Metal2 for its area rule
 def stack(x, y, wide=False):
-    """Metal1 to Metal3 at one point, with enough Metal2 for its area rule."""
     via1(x, y, wide)
     via2(x, y)
     box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -54,8 +54,8 @@ def polycon(x, y):
     box(M1, x - 0.13, y - 0.08, x + 0.13, y + 0.08)
 
 
+# kit transistor with its Activ corner at (x, y): its strips' centres and its gates
 def mos(kind, w, l, ng, x, y):
-    """Place a kit transistor with its Activ corner at (x, y); return its strips and gates."""
     cell = ly.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
     m1 = pya.Region(cell.begin_shapes_rec(ly.layer(8, 0))).merged()
@@ -64,24 +64,16 @@ def mos(kind, w, l, ng, x, y):
     strips = sorted(x + p.bbox().to_dtype(ly.dbu).center().x for p in m1.each())
     gates = sorted((x + b.left, x + b.right, y + b.bottom, y + b.top)
                    for b in (p.bbox().to_dtype(ly.dbu) for p in poly.each()))
-    return {"s": strips, "g": gates, "y0": y, "y1": y + act.height(), "x1": x + act.width()}
+    return {"s": strips, "g": gates, "y0": y, "y1": y + act.height()}
 
 
+# poly strap over all fingers above the Activ, with one contact at xc
 def gate_top(dev, xc):
-    """Poly strap over all fingers above the Activ, with one contact at xc."""
     g = dev["g"]
     ys = dev["y1"] + 0.15
     box(POLY, g[0][0], ys, g[-1][1], ys + 0.3)
     polycon(xc, ys + 0.15)
     return ys + 0.15
-
-
-def gate_bottom(dev, xc):
-    g = dev["g"]
-    ys = dev["y0"] - 0.15
-    box(POLY, g[0][0], ys - 0.3, g[-1][1], ys)
-    polycon(xc, ys - 0.15)
-    return ys - 0.15
 
 
 def label(layer, x, y, name):
@@ -94,7 +86,7 @@ def label(layer, x, y, name):
 GAP = 1.1
 R1, R2, R3, R4 = 0.0, 2.1, 4.2, 6.3
 R5 = R4 + 1.0 + GAP
-R6 = R5 + 2.7
+R6 = R5 + 2.9
 R7 = R6 + 1.7
 R8 = R7 + 1.7
 XS = 8.88
@@ -105,7 +97,7 @@ X_VSS6, X_TAILBIAS, X_TA, X_VBND6, X_TB, X_VDDN, X_TAIL, X_S8, X_VSS, X_FEED, X_
 
 # tail mirror and VBND stack, rows 1 to 3
 mt, ms = [], []
-for row, y in enumerate((R1, R2, R3)):
+for y in (R1, R2, R3):
     mt.append(mos("nmos", "6u", "1u", 6, 0.0, y))
     ms.append((mos("nmos", "1u", "2u", 1, XS, y), mos("nmos", "1u", "2u", 1, XS + 2.38, y)))
 for dev in mt:
@@ -161,7 +153,7 @@ via2(X_VBND, yc)
 via2(X_VBND6, yc)
 
 # row 5: input pair, ABBA with a dummy at each end
-pair = [mos("nmos", "1.8u", "0.7u", 2, 2.16 * i, R5) for i in range(6)]
+pair = [mos("nmos", "2.2u", "0.7u", 2, 2.16 * i, R5) for i in range(6)]
 strips = sorted(set(round(s, 3) for d in pair for s in d["s"]))
 ta = [round(pair[1]["s"][1], 3), round(pair[4]["s"][1], 3)]
 tb = [round(pair[2]["s"][1], 3), round(pair[3]["s"][1], 3)]
@@ -179,8 +171,8 @@ via2(X_TA, R5 - 0.05)
 via2(X_TAIL, R5 + 0.45)
 via2(X_TB, R5 + 0.95)
 # gates: INP on M1A and M1B, INN on M2A and M2B, dummies on their own tail strip
-yp = R5 + 0.9 + 0.3
-YINP, YINN = R5 + 1.55, R5 + 2.0
+yp = R5 + 1.1 + 0.3
+YINP, YINN = R5 + 1.75, R5 + 2.2
 for d in (pair[1], pair[4]):
     xg = (d["g"][0][0] + d["g"][0][1]) / 2
     gate_top(d, xg)
@@ -188,7 +180,7 @@ for d in (pair[1], pair[4]):
     via1(xg, YINP)
 hline(M2, (pair[1]["g"][0][0] + pair[1]["g"][0][1]) / 2 - 0.15,
       (pair[4]["g"][0][0] + pair[4]["g"][0][1]) / 2 + 0.15, YINP, 0.2)
-box(POLY, pair[2]["g"][0][0], R5 + 1.05, pair[3]["g"][-1][1], R5 + 1.35)
+box(POLY, pair[2]["g"][0][0], yp - 0.15, pair[3]["g"][-1][1], yp + 0.15)
 xinn = (pair[2]["g"][1][0] + pair[2]["g"][1][1]) / 2
 polycon(xinn, yp)
 vline(M1, xinn, yp, YINN, 0.16)
@@ -197,7 +189,7 @@ hline(M2, 3.4, xinn + 0.15, YINN, 0.2)
 for d, sx in ((pair[0], pair[0]["s"][1]), (pair[5], pair[5]["s"][1])):
     xg = (d["g"][0][0] + d["g"][0][1]) / 2 if d is pair[5] else (d["g"][1][0] + d["g"][1][1]) / 2
     gate_top(d, xg)
-    vline(M1, sx, R5 + 0.9, yp + 0.08, 0.16)
+    vline(M1, sx, R5 + 1.1, yp + 0.08, 0.16)
     hline(M1, min(sx, xg) - 0.08, max(sx, xg) + 0.08, yp, 0.16)
 
 # row 6: gain-stage pull-down, idle clamp and the logic NMOS
@@ -230,19 +222,19 @@ box(POLY, mfn["g"][0][0], mfn["g"][0][3], mfn["g"][0][1], R6 + 0.45)
 polycon(xfn, R6 + 0.6)
 
 # row 7: load mirror, gain stage, fired clamp and the logic PMOS
-m3 = mos("pmos", "1u", "0.25u", 2, 0.0, R7)
-m4 = mos("pmos", "1u", "0.25u", 2, 1.26, R7)
-m5 = mos("pmos", "1u", "0.13u", 1, 3.12, R7)
+m3 = mos("pmos", "0.75u", "0.75u", 1, 0.0, R7)
+m4 = mos("pmos", "0.75u", "0.75u", 1, 1.13, R7)
+m5 = mos("pmos", "0.8u", "0.13u", 1, 3.12, R7)
 mfp = mos("pmos", "0.15u", "0.13u", 1, 4.23, R7)
 m7 = mos("pmos", "0.15u", "0.13u", 1, 5.40, R7)
 i1p = mos("pmos", "0.3u", "0.13u", 1, 6.60, R7)
 i2p = mos("pmos", "0.3u", "0.13u", 1, 7.80, R7)
 # mirror gates on TA, diode on M3
 box(POLY, m3["g"][0][0], R7 - 0.45, m4["g"][-1][1], R7 - 0.15)
-polycon(m3["s"][1], R7 - 0.3)
-vline(M1, m3["s"][1], R7 - 0.3, R7 + 0.1, 0.16)
-hline(M1, m3["s"][1], X_TA + 0.2, R7 - 0.3, 0.16)
-stack(X_TA, R7 - 0.3)
+polycon(0.65, R7 - 0.3)
+vline(M1, m3["s"][0], R7 - 0.38, R7 + 0.1, 0.16)
+hline(M1, m3["s"][0] - 0.08, X_TA + 0.2, R7 - 0.3, 0.16)
+stack(X_TA, R7 - 0.3, wide=True)
 # TB: M4 drain, fired clamp, gain-stage gate
 via1(m4["s"][1], R7 + 0.15)
 via1(mfp["s"][0], R7 + 0.15)
@@ -310,14 +302,14 @@ via2(X_TAILBIAS, R8 + 0.25)
 # VDD bar between the PMOS rows, with the well tie
 YVDD = R7 + 1.3
 hline(M1, -0.1, 11.4, YVDD, 0.24)
-for x in (m3["s"][0], m3["s"][2], m4["s"][2], m5["s"][0], m7["s"][0], i1p["s"][1], i2p["s"][1]):
+for x in (m3["s"][1], m5["s"][0], m7["s"][0], i1p["s"][1], i2p["s"][1]):
     vline(M1, x, R7 + 0.1, YVDD, 0.16)
 vline(M1, mb2["s"][1], YVDD, R8 + 0.4, 0.16)
 stack(X_VDDN, YVDD)
 ntap = ly.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "0.78u"})
 top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(10.0, YVDD - 0.39)))
 box(NWELL, -0.6, R7 - 0.9, 11.6, R8 + 0.9)
-box(ly.layer(14, 0), -0.3, R7 - 0.5, 8.8, R8 + 0.8)
+box(PSD, -0.3, R7 - 0.5, 8.8, R8 + 0.8)
 
 # Metal3 trunks
 vline(M3, X_TAILBIAS, R1 + 1.15, R8 + 0.4, 0.2)

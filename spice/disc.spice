@@ -1,15 +1,15 @@
 * Discriminator
 .subckt disc INP INN OUT VDD VSS VBND TA TB
 * input pair, two halves a side
-* The pair sits in weak inversion (W/L 2.6) so that its Vgs moves little with
+* The pair sits in weak inversion (W/L 3.1) so that its Vgs moves little with
 * current, which keeps both the tail and the pair saturated for an input common
-* mode of 0.45 to 0.72 V at every corner.
-xM1A TA INP tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ 1.26 um2 a half, 2.5 um2 a side: offset no worse than before
-xM1B TA INP tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ two fingers share the drain: less charge on TA
-xM2A TB INN tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ matches M1A
-xM2B TB INN tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ matches M1B
-xMX1 tail tail tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ dummy at the row end, all terminals on the tail
-xMX2 tail tail tail VSS sg13_lv_nmos w=1.8u l=0.7u ng=2 $ dummy at the other end
+* mode of 0.55 to 0.70 V at every corner.
+xM1A TA INP tail VSS sg13_lv_nmos w=2.2u l=0.7u ng=2 $ 1.54 um2 a half, 3.1 um2 a side: its share of the offset pays for the load's
+xM1B TA INP tail VSS sg13_lv_nmos w=2.2u l=0.7u ng=2 $ two fingers share the drain: less charge on TA
+xM2A TB INN tail VSS sg13_lv_nmos w=2.2u l=0.7u ng=2 $ matches M1A
+xM2B TB INN tail VSS sg13_lv_nmos w=2.2u l=0.7u ng=2 $ matches M1B
+xMX1 tail tail tail VSS sg13_lv_nmos w=2.2u l=0.7u ng=2 $ dummy at the row end, all terminals on the tail
+xMX2 tail tail tail VSS sg13_lv_nmos w=2.2u l=0.7u ng=2 $ dummy at the other end
 * tail bias
 * A copy of the VBND diode would carry the tail in moderate inversion, whose
 * saturation needs 0.17 to 0.2 V and leaves no room at a 0.45 V input. The
@@ -30,10 +30,10 @@ xMT1 tail tailbias VSS VSS sg13_lv_nmos w=6u l=1u ng=6 $ 18 fingers in all: weak
 xMT2 tail tailbias VSS VSS sg13_lv_nmos w=6u l=1u ng=6 $ DIBL adds 20 to 40 % at a 0.3 to 0.45 V tail
 xMT3 tail tailbias VSS VSS sg13_lv_nmos w=6u l=1u ng=6 $ 1.25 uA at slow_cold, 1.65 uA at fast_cold
 * mirror load, diode on TA
-xM3 TA TA VDD VDD sg13_lv_pmos w=1u l=0.25u ng=2 $ W/L 4: Vsg near 0.4 V lifts TA and TB for the pair's headroom
-xM4 TB TA VDD VDD sg13_lv_pmos w=1u l=0.25u ng=2 $ matches M3
+xM3 TA TA VDD VDD sg13_lv_pmos w=0.75u l=0.75u $ 0.56 um2 for matching; Vsg at least 0.3 V at ff, 70 C keeps the DAC units saturated
+xM4 TB TA VDD VDD sg13_lv_pmos w=0.75u l=0.75u $ matches M3
 * gain stage
-xM5 Y TB VDD VDD sg13_lv_pmos w=1u l=0.13u $ trips with TB near TA, so M3 and M4 see one Vds at the trip
+xM5 Y TB VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ trips with TB above TA, which keeps the idle TB high for M2's headroom
 xM6 Y VBND VSS VSS sg13_lv_nmos w=0.8u l=2u $ 0.65 uA pull-down sets the slew of Y on firing
 * clamps on TB, gated by Y
 * Both are off at the current balance (no offset, no hysteresis) and keep TB

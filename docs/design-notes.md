@@ -133,17 +133,63 @@ check caught. Fix: nodesets on F, the timer node and OUT as well.
 
 ## Discriminator, second cut
 
-**Input device short of saturation at the slow corners.** xm2a, the VTHR
-side of the input pair, sat 6 mV past its bar at slow_hot (docs/headroom.md
-of commit 2492541) and -5 mV at ss, 70 C, 1.08 V with the repaired
-Krummenacher feedback. Its drain, TB, is one load Vsg under VDD, and its tail
-sat on a copy of the VBND diode in moderate inversion. Fix: the tail is
-mirrored in weak inversion (eighteen 1 um fingers from a one-finger diode fed
-by a stack of eight VBND units), the pair runs at W/L 2.6 in weak inversion,
-the load at W/L 4 for a lower Vsg, and a longer idle clamp lifts TB; dummies
-close the pair's row. Least margin of the headroom bench 33 mV at ss, 0 C,
-1.08 V (signoff/headroom.toml at the four corners, both temperatures and both
-supplies, on the commit that took the redrawn discriminator).
+Failures met while bringing the discriminator's devices to 30 mV past their
+saturation bar and drawing it, each with its cause and fix. Block figures come
+from a design-aid bench of the discriminator alone (VBND from a unit diode on
+0.62 uA, DAC at mid-scale from 39 nA units, 22 mV overdrive through 10 kohm),
+which is not kept; channel figures name their `signoff sim` run.
+
+**INN-side pair out of saturation.** At slow_hot M2A sat 6 mV past its bar
+(docs/headroom.md). TB idles about 0.1 V under TA, where the idle clamp holds
+it, and TA sat 0.5 V under VDD on a strong-inversion load, while the pair in
+moderate inversion needed Vdsat + 50 mV (0.18 V) instead of 4 UT. At a 0.7 V
+input it was 80 mV short at slow_hot and fs, 70 C. Fix: the pair in weak
+inversion (W/L 3.1), the gain device wider so that it trips with TB above TA,
+and the idle clamp at L 0.3 so that the idle TB sits closer to that trip. M2A
+now keeps 133 mV at fs, 70 C, 1.08 V in the channel.
+
+**Tail out of saturation at a low input.** A copy of the VBND diode runs in
+moderate inversion and needs 0.17 to 0.20 V. At ss, 0 C a 0.45 V input left
+the tail 0.11 V. Fix: the tail in weak inversion (4 UT bar), mirrored from an
+eighth of a VBND unit: eight units in series, a PMOS turn-around and a
+one-finger diode, 0.15 uA more supply current.
+
+**Trim reach lost to a deep weak-inversion pair.** With W/L 5 and a 1.9 uA tail
+the pair's gm/I rose and the reach at fast_cold fell from 24.3 to 16.8 mV.
+Fix: W/L 3.1 and a 1.55 uA tail (ratio 18 on the diode); dac bench range at
+fast_cold 1116 e- against 1128 e- before.
+
+**Weak-inversion tail moves with its Vds.** DIBL at L 1 adds 20 to 40 % to
+the tail between 0.15 and 0.45 V, so the tail runs 1.25 uA at slow_cold and
+1.65 uA at fast_cold. Accepted. L 2 gains little and costs twice the area.
+
+**Large gain device slowed release.** A gain device of W 1.2, L 0.3 matched to
+a W/L 4 load put 3 fF of gate and Miller charge on TB. Fix: minimum length,
+W 0.8.
+
+**DAC headroom and load mismatch.** A W/L 4 load (0.25 um2) left VDD - TA at
+0.22 V at ff, 70 C, where the DAC units need 0.28 V, and raised the load's
+share of the offset. Fix: load W 0.75, L 0.75 (0.56 um2); the pair grew to
+3.1 um2 a side so that the offset stays at 4.2 mV sigma (120 samples, block
+bench, 4.2 mV before). The slower mirror costs about 1 ns of fire delay (hit
+bench t_fire at tt 11.1 ns against 10.1 ns). VDD - TA at ff, 70 C is 0.31 V
+with 40 mV of idle overdrive, but only 0.21 to 0.24 V in this tree's channel,
+whose baseline sits 65 mV under VTHR there and starves the diode.
+
+**Release slower than before (open).** The hit bench's release delay is 7.0,
+13.9, 9.1 and 5.4 ns at tt, slow_cold, slow_hot and fast_cold against 4.8,
+11.4, 8.9 and 3.3 ns before. The tail is smaller at the slow corners and TB
+carries about 20 % more capacitance. A larger tail costs the INN-side pair's
+headroom at fs, 70 C and the trim reach.
+
+**Y on a long trunk.** In the first layout the gain-stage pull-down sat two
+rows from the gain device, and Y ran on a 6.5 um Metal3 trunk: 2.8 fF of
+wiring on a 3 fF node, and 3 ns on the extracted fire delay. Fix: the
+pull-down beside the clamps, Y on a short Metal1 bar (1.35 fF).
+
+**TA and TB shorted to the tail in the layout.** The script compared rounded
+strip positions with unrounded ones, so the drain strips got the tail's vias.
+LVS caught it. Fix: round both sides.
 
 ## Trim DAC layout
 
