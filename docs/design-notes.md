@@ -78,10 +78,8 @@ of about 0.16 V. Three remedies:
   drain is 0.19 V or more above its tail at every corner and crossing run
   (krum_window, headroom bench with temperature and supply at both ends).
   A 2 nA sink on IN keeps the diode conducting without sensor leakage. VREF
-  stays a global reference. TOT(10000 e-) at ff, 70 C is 179 ns at 1.32 V
-  against 182 ns at tt (`signoff sim ... hit tot ... --corner
-  tt,slow_cold,slow_hot,fast_cold` with the tot_fast_hot row, on the
-  commit that adds the hold).
+  stays a global reference. TOT(10000 e-) at ff, 70 C is 200.9 ns at 1.32 V
+  and 210.1 ns at 1.08 V against 210.3 ns at tt (CI run of commit b2ccfd0).
 
 **Integrator on the return pair.** With KF integrating the return pair's
 own Mb, every charge returned also discharged KF, by Q/Ckf (6.4 mV for
@@ -102,12 +100,22 @@ whether a 1300 e- hit there fires. Attempts:
 - Integrator tail switched off by OUT: KF still fell 2 to 4 mV, because the
   mirror node and the pair's tail drifted while the tail was off and took
   microseconds to come back at nanoamps.
-- Kept: while OUT is high, the integrating pair's Mb gate is switched from
-  fb to fa, so the pair stays biased and balanced and KF keeps its charge. A
-  timer (2 nA into 24 fF) ends the hold 3 to 10 us after OUT rises, so a DC
-  analysis or a threshold under the baseline finds the loop closed as before.
-  Shift at 1 us: 2 to 27 e- at the four corners, 39 and 57 e- at ff, 70 C
-  (1.32 and 1.08 V).
+- Hold by a timer: while OUT is high, the integrating pair's Mb gate is
+  switched from fb to fa, so the pair stays biased and balanced and KF keeps
+  its charge, and a current-starved timer with a NAND of OUT ended the hold
+  a few microseconds into an OUT that stays high. Shift at 1 us 2 to 27 e-,
+  but the dac bench lost codes 13 to 15 at tt and read 0.30 LSB of DNL: a DC
+  sweep through the trip meets OUT at mid-level, where the timer's reset
+  still holds its node high and the NAND already holds, so the integrator is
+  open in DC and the operating point is lost. A long device from fb to Mb's
+  gate that kept the loop weakly closed while held did not cure it.
+- Kept: the same switch, with the hold coupled from OUT through a 24 fF
+  capacitor onto a node that a small sink pulls to ground. Every hit starts
+  a hold, a falling OUT ends it, and it lapses by itself 1 to 6 us into an
+  OUT that stays high; a DC analysis sees no hold at all, and the dac bench
+  reads 0.057 LSB at tt again. Shift 1 us after the hit 1.0 to 19.4 e- at
+  the four corners, and the 1300 e- hit fires at 1 us everywhere (CI run of
+  commit b2ccfd0).
 
 **Stretch ENC missed at tt.** With the Krummenacher repairs the ENC at tt
 rose from 122 e- (first cut) to 136 e- on the extracted core, against the
