@@ -90,7 +90,10 @@ def main():
             path = folder / "cells_none.spice"
             path.write_text(keep_only(netlist, "", []))
             session.load(build_deck(header, path, channel, bench, "albpixelfront spread, no mismatch"))
-            gain, _ = Bench(session, vdd, deck_params(bench)["tstop"]).gain(UNTRIMMED)
+            typical = Bench(session, vdd, deck_params(bench)["tstop"])
+            # VTHR at the supply keeps OUT low at rest
+            typical.operating_point(UNTRIMMED, vdd)
+            gain, _ = typical.gain(UNTRIMMED)
             figures["gain_uv_per_e"] = gain * 1e6
     except (TrimError, SessionError, measure.MeasureError, ValueError, OSError) as error:
         print(f"spread: error: {error}", file=sys.stderr)
