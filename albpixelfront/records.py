@@ -30,7 +30,8 @@ RECORDS = {
                  "locked corner runs; drawn blocks as extracted, the headroom bench on the schematic.",
     },
     "spread": {
-        "runs": [("records/spread.toml", ["spread"], "tt", "20")],
+        # the groups are found by instance name, which only the schematic keeps
+        "runs": [("records/spread.toml", ["spread", "--schematic"], "tt", "20")],
         "about": "The threshold's trip point at mid-scale with one matched group mismatched at a time, "
                  "20 fixed seeds at tt.",
     },
