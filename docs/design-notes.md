@@ -53,10 +53,10 @@ reference set the baseline through the pair's current ratio, 2 nUT (about
 75 mV) per unit of relative error, and a weak-inversion device of 2.5 um2
 carries about 7 % of current error. Fix: the integrator got a pair of its own
 with a mirror load (below), so no current ratio sets the baseline any more.
-With one matched group mismatched at a time (`make spread`, 20 seeds at tt on
-commit 6647dc0 plus the hold) the groups add to 196 e- rms, the
-discriminator's input pair 149 e- of it; the whole baseline moved 2.3 mV rms
-over 16 seeds of an operating point, against about 9 mV before.
+With one matched group mismatched at a time (`make spread`, 20 seeds at tt,
+docs/records/spread.md of commit f2b0d19) the groups add to 169 e- rms, the
+discriminator's input pair 128 e- of it; the CI run of commit b2ccfd0 gives
+185.5 e- rms over 30 samples before trim.
 **VREF window closes with fast devices hot.** With VREF at 0.6 V the
 Krummenacher tail sat 0.218 V under IN at tt and 0.158 V at fast_cold, but
 at ff, 70 C only 0.026 V, so Ma conducted from IN during a hit
