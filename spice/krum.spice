@@ -37,7 +37,7 @@ xit itail VBNK VSS VSS sg13_lv_nmos w=0.16u l=5u $ 4 nA, the tail unit scaled: K
 * whole tail, which holds the baseline low for tens of microseconds after the
 * hit. While held, Mb's gate is switched from fb to fa, so the pair stays
 * biased and balanced and KF keeps its charge. The hold comes from HOLD (the
-* discriminator's output) through a capacitor that a 2 nA sink discharges: it
+* discriminator's output) through a capacitor that a small sink discharges: it
 * starts with every hit, ends when HOLD falls, and lapses by itself 1 to
 * 6 us into a HOLD that stays high, longer than any hit's time over
 * threshold. A DC analysis sees no hold at all.
@@ -56,7 +56,7 @@ xckf kf VDD cap_cmim w=20.45u l=15.845u $ 0.5 pF; 324 um2 as 18 x 18 um, shaped 
 xrf kf kg VSS rhigh w=0.5u l=16.1u b=5 $ 300 kohm: six 16.1 um stripes, 100 um as drawn by the kit's cell
 xckg kg VDD cap_cmim w=14.73u l=6.79u $ 150 fF: 3.5 MHz, keeps the integrator's noise off the compensation gate; 100 um2 as 10 x 10 um
 * compensation device and the diode into IN
-xm2 f kg VDD VDD sg13_lv_pmos w=0.15u l=10u $ W/L 0.015 at 12 to 23 nA: strong inversion, so its noise stays under shot noise
+xm2 f kg VDD VDD sg13_lv_pmos w=0.15u l=10u $ W/L 0.015 at 18 to 30 nA, strong inversion; still the largest noise source at the CSA output
 xpc IN IN f VDD sg13_lv_pmos w=6u l=1u $ diode from F into IN: F at IN plus 0.2 to 0.3 V
-xpb IN VBNK VSS VSS sg13_lv_nmos w=0.15u l=10u $ 2 nA out of IN keeps the diode conducting with no sensor leakage
+xpb IN VBNK VSS VSS sg13_lv_nmos w=0.15u l=10u $ a few nA out of IN, as xti: keeps the diode conducting with no sensor leakage
 .ends krum
