@@ -77,7 +77,7 @@ of about 0.16 V. Three remedies:
   a PMOS diode on IN joins F to IN, so F sits one PMOS Vsg above IN and Ma's
   drain is 0.19 V or more above its tail at every corner and crossing run
   (krum_window, headroom bench with temperature and supply at both ends).
-  A 2 nA sink on IN keeps the diode conducting without sensor leakage. VREF
+  A sink of a few nA on IN keeps the diode conducting without sensor leakage. VREF
   stays a global reference. TOT(10000 e-) at ff, 70 C is 200.9 ns at 1.32 V
   and 210.1 ns at 1.08 V against 210.3 ns at tt (CI run of commit b2ccfd0).
 
@@ -118,13 +118,13 @@ whether a 1300 e- hit there fires. Attempts:
   commit b2ccfd0).
 
 **Stretch ENC missed at tt.** With the Krummenacher repairs the ENC at tt
-rose from 122 e- (first cut) to 136 e- on the extracted core, against the
-stretch row's 130 e- (binding row 180 e-: met). The compensation device xm2
+rose from 122 e- (first cut) to 145.5 e- on the extracted core (CI run of
+commit b2ccfd0), against the stretch row's 130 e- (binding row 180 e-: met). The compensation device xm2
 now carries the return pair's rest current as well as the leakage, 17 to
 27 nA, and is the largest source at the CSA output (24.5 % of the output
-noise power at tt), ahead of the leakage's own shot noise (14 %); the 2 nA
+noise power at tt), ahead of the leakage's own shot noise (14 %); the small
 sink that keeps the diode into IN conducting adds 7 % (noise bench's post
-script). Not fixed: two compensation devices in series would halve xm2's
+script at tt, before the discriminator's final cut). Not fixed: two compensation devices in series would halve xm2's
 share but, tried before the diode into IN was added, left the integrating
 pair 7 mV short of saturation at ss, 70 C, 1.08 V; the sink could run at
 1 nA. The stretch row gates nothing.
