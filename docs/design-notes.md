@@ -122,9 +122,9 @@ rose from 122 e- (first cut) to 145.5 e- on the extracted core (CI run of
 commit b2ccfd0), against the stretch row's 130 e- (binding row 180 e-: met). The compensation device xm2
 now carries the return pair's rest current as well as the leakage, 17 to
 27 nA, and is the largest source at the CSA output (24.5 % of the output
-noise power at tt), ahead of the leakage's own shot noise (14 %); the small
-sink that keeps the diode into IN conducting adds 7 % (noise bench's post
-script at tt, before the discriminator's final cut). Not fixed: two compensation devices in series would halve xm2's
+noise power at tt), ahead of the leakage's own shot noise (15.7 %); the small
+sink that keeps the diode into IN conducting adds 7.8 % (noise bench's post
+script at tt, CI run of commit b2ccfd0). Not fixed: two compensation devices in series would halve xm2's
 share but, tried before the diode into IN was added, left the integrating
 pair 7 mV short of saturation at ss, 70 C, 1.08 V; the sink could run at
 1 nA. The stretch row gates nothing.

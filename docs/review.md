@@ -11,7 +11,7 @@ a run of this project. Status is as of the runs named in each row.
 |---|---|---|---|
 | DR1 | Krummenacher pair without drain-source voltage | The return device's drain is F, one PMOS Vsg above IN, joined to IN by a PMOS diode (spice/krum.spice); the headroom bench prints F less the tail (row krum_window of signoff/headroom.toml) at the four corners with temperature and supply at both ends, and `make headroom` writes docs/headroom.md | Met on the schematic, see R1. The model's fitted return current is not built yet (dr1_return_current in signoff/pending) |
 | DR2 | CSA output load three times the plan | hit bench at every corner (rows t_fire_typ, t_fire) on the extracted amplifier, Krummenacher, discriminator and DAC with the estimated wire loads between blocks; the calibration prints the gain it divides by (gain_uv_per_e) | Met on the extracted core, see README.md's table |
-| DR3 | Bias-chain noise in the CSA load | RC low-pass (rhigh, cap_cmim) on VBP and VBPB inside the CSA; the noise bench's post script prints the ten largest device contributions at every corner | Met: no bias device is among the ten largest at tt. The largest is the compensation device xm2 (24.5 % of the output noise power at tt, CI run named in README.md) |
+| DR3 | Bias-chain noise in the CSA load | RC low-pass (rhigh, cap_cmim) on VBP and VBPB inside the CSA; the noise bench's post script prints the ten largest device contributions at every corner | Met: no bias device is among the ten largest at tt. The largest is the Krummenacher's compensation device (24.4 % of the output noise power at tt, CI run of commit b2ccfd0, where the extracted devices carry numbers, xch.xkrum.x2) |
 | DR4 | Discriminator release stretches TOT | follower clamps and a gated restorer in spice/disc.spice; hit and tot print fire_delay_ns and release_delay_ns | Met on the extracted core; the model's fire and release terms come with the model |
 | DR5 | Benches at an unchecked operating point | benches/opcheck.spice, included by every channel bench: op, a 3 us settling run, baseline within 1 mV, KF drift under 0.1 mV/us, the integrating pair's gates within 20 mV of each other, OUT low; a bench prints no figure otherwise. The pair's balance is read from node voltages, since an extracted netlist renumbers its devices | Met in every bench |
 | DR6 | "Did not fire" read from a stale measure | firing from the maximum of OUT over the window in every deck and in albpixelfront.measure.fired; tests/test_measure.py feeds a quiet record after one that fired, and a record that stops short | Met |
