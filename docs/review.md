@@ -30,4 +30,4 @@ a run of this project. Status is as of the runs named in each row.
 | R5 | CI too slow | 31 minutes on 8 cores, trim samples 265 to 408 s | trim: hits of 90 ns from the operating point, sources driven by alter, trip points only about the code picked; dac bench: codes set by alter, one sweep about each predicted trip (docs/design-notes.md) | the same seeds at tt with commit 386440e's (or 4bc86ee's) bench and command and with this one's, one after the other, CPU seconds (user and system) | Met. The trim search: 78.8 and 84.1 s against 18.4 and 21.6 s (seeds 1 and 2, quiet machine, the search as of commit 8b9a67c), 103 to 135 s against 24 to 36 s (seeds 1 to 3, loaded machine, final search). A whole trim sample now also measures its trimmed threshold at the four ends of temperature and supply: 106.1 s against 69.2 s (seed 1, commit 4bc86ee against this one, loaded machine). One dac sample: 28 to 33 s against 7 to 16 s (seeds 1 to 4, quiet machine), 33.6 s against 14.3 s (seed 1, 4bc86ee against this one). `.ci/run`'s time is in README.md |
 | R6 | Saturation margins at the slow corners | xkrum.xtail 2 mV, xcsa.xm4 20 mV, xdisc.xm2a 6 mV past the bar | booster source twice as wide; Krummenacher tail units in weak inversion and followers resized; discriminator redrawn for headroom | row saturation_margin (signoff/headroom.toml); docs/headroom.md; docs/records/crossings.md | Met. Least margin 33 mV (ss, 0 C, 1.08 V) over the four corners at both temperatures and supplies (CI run of commit b2ccfd0, signoff/headroom.toml); docs/records/crossings.md for the crossings |
 | R7 | No hysteresis | noise on the trailing edge could fire the discriminator twice | none needed if no hit fires twice | `make hysteresis`: 20 hits each of 2000 and 10000 e- at tt with seeded noise at IN sized from .noise, OUT pulses counted per hit (docs/records/hysteresis.md) | Met on an earlier circuit of this issue: a run of the bench on commit 0955e13's channel (117 e- rms of noise in the quiet stretch) gave at most one OUT pulse per hit, and no hit fired twice or was missed, at 2000 and at 10000 e-; with three times the noise, 2 of 3 hits of 2000 e- fired twice, which shows that the counter works. `make hysteresis` was not run on the final circuit in this issue, so docs/records/hysteresis.md does not exist yet |
-| X | Crossed corners | corners between the locked ones: ss 0 C 1.32 V; ff 70 C 1.08 and 1.32 V; sf and fs at 0, 27 and 70 C; transistors against passives | mended where a case failed, see the status | `make crossings` (docs/records/crossings.md) | See docs/records/crossings.md, which lists every figure met or missed |
+| X | Crossed corners | corners between the locked ones: ss 0 C 1.32 V; ff 70 C 1.08 and 1.32 V; sf and fs at 0, 27 and 70 C; transistors against passives | mended where a case failed, see the status | `make crossings` (docs/records/crossings.md) | Partly met (docs/records/crossings.md, commit 5185749). Every crossing works (channel_works, t_fire, tot_leakage, baseline_after_hit, stability, start-up and krum_window met at all eleven). Two cases stay open in signoff/pending: at fs, 70 C, 1.08 V the integrating pair's xib is 9 mV short of its saturation bar (saturation_margin -9.3 mV), and at ss, 0 C, 1.32 V the dac bench found no operating point, so that crossing has no DNL or range figure |
