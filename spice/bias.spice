@@ -18,5 +18,5 @@ xn3 VBNK VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=25 $ 25 tail units, 25 nA each; w
 xp6 VBND VBP VDD VDD sg13_lv_pmos w=1u l=2u $ one load unit, 0.6 uA
 xn6 VBND VBND VSS VSS sg13_lv_nmos w=1u l=2u $ one tail unit of the discriminator
 * DAC line
-xn5 VBPD VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ five tail units into the DAC's diode: range +/-1250 e- at tt
+xn5 VBPD VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ five tail units into the DAC's diode: range +/-1390 e- at tt
 .ends bias

@@ -15,8 +15,8 @@ xm5 OUT vbpf VDD VDD sg13_lv_pmos w=14u l=2u ng=7 $ 14 load units, 8 uA; long fo
 xcf IN FB cap_cmim w=1.83u l=1.83u $ 5 fF: about 22 uV per electron at the output
 * bias low-pass
 * The bias chain's noise reaches the load multiplied by the mirror ratio; with
-* the low-pass its largest device carries 1.2 % of the output noise power at tt
-* (noise bench).
+* the low-pass no bias device is among the ten largest noise sources at the
+* output at tt (noise bench).
 xrp VBP vbpf VSS rhigh w=0.5u l=11.9u b=7 $ 300 kohm: eight 11.9 um stripes, 100 um with the bends
 xcp VDD vbpf cap_cmim w=11.12u l=8.995u $ 150 fF, 3.5 MHz with xrp; 100 um2 shaped to the block, VDD on top
 xrb VBPB vbpbf VSS rhigh w=0.5u l=11.9u b=7 $ 300 kohm, as xrp

@@ -116,7 +116,7 @@ commands that made it, failures included:
 | tdac | spice/tdac.spice | 15 PMOS unit sources (40 nA) and the 4 units of their bias diode in one common-centroid row, switch pairs steering groups of 8/4/2/1 to TA or TB | layout/tdac.py, 17.9 x 21.6 um |
 | channel | spice/channel.spice | the top cell, with estimated wire loads on the nets between blocks | not yet |
 
-Each drawn block has a configuration of its own, signoff/BLOCK.toml (kind
+Sizes are those that `make layout` printed on commit b2ccfd0. Each drawn block has a configuration of its own, signoff/BLOCK.toml (kind
 analog), with zero DRC errors, an LVS match and one row on the block alone;
 signoff/albpixelfront.toml simulates their extracted netlists in every
 channel bench. The four blocks take 1494 um2 drawn apart, against the 1512

@@ -545,6 +545,16 @@ significant digits, 1 uV of VTHR, which the threshold search accepts.
 The DC value must change with the waveform, since the operating point of a
 transient takes the DC value and the first time point the waveform's.
 
+## Records
+
+**Spread record with no mismatch on the drawn blocks.** The first `make
+spread` on the drawn core gave one trip point for every discriminator
+group: the channel's configuration simulates the extracted netlists, whose
+devices carry numbers, so no instance matched a group and the spread script
+switched the kit's mismatch off everywhere. Fix: the spread record runs with
+`--schematic`. Its gain run also stopped on a trim bench that now proves its
+operating point first; the spread script does so too.
+
 ## Discriminator and DAC
 
 The figures in this section come from the discriminator's and the DAC's own
