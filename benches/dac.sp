@@ -6,7 +6,12 @@
 xch in out vdd 0 iref vref vthr t3 t2 t1 t0 channel
 xload out 0 cap_cmim w=1.83u l=1.83u
 .param vdd=1.2
-.options reltol=1e-4 method=gear
+* itl2: at ss, 0 C, 1.32 V the discriminator flips so steeply that a 40 uV
+* step near the trip took more than the default 50 Newton iterations, and the
+* fallback (gmin and source stepping, then ngspice's transient operating
+* point) ran for over 17 minutes without a result; 200 iterations a point
+* converge directly (design-notes, crossing_dac_ss_0c_1v32).
+.options reltol=1e-4 method=gear itl2=200
 
 .include opcheck.spice
 .include calibrate.spice

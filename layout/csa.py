@@ -1,89 +1,17 @@
 # Charge-sensitive amplifier layout
 import os
+import sys
 
 import pya
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("csa")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Block  # noqa: E402
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0),
-    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2), "m4pin": (50, 2), "m5pin": (67, 2),
-}
-layer = {name: ly.layer(*numbers) for name, numbers in LAYERS.items()}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-CUTS = ["via1", "via2", "via3", "via4"]
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hline(metal, x1, x2, y, width=0.3):
-    box(metal, x1, y - width / 2, x2, y + width / 2)
-
-
-def vline(metal, x, y1, y2, width=0.3):
-    box(metal, x - width / 2, y1, x + width / 2, y2)
-
-
-def via(x, y, lower, upper):
-    """Vias from metal `lower` up to metal `upper` at (x, y), with landing pads."""
-    first, last = METALS.index(lower), METALS.index(upper)
-    for index in range(first, last):
-        box(CUTS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for index in range(first, last + 1):
-        half = 0.19 if first < index < last else 0.15
-        box(METALS[index], x - half, y - half, x + half, y + half)
-
-
-def poly_contact(x, y):
-    """Contact centred at (x, y) on a 0.3 um poly pad with its first-metal cover."""
-    box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-def pin(name, metal, x1, y1, x2, y2):
-    box(metal, x1, y1, x2, y2)
-    box(metal + "pin", x1, y1, x2, y2)
-    top.shapes(layer[metal + "pin"]).insert(pya.DText(name, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
-
-
-def pcell(name, **params):
-    cell = ly.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"the kit has no PCell {name}")
-    return cell
-
-
-def shapes_of(cell, name, trans):
-    """Merged boxes of one layer of a placed cell, in block coordinates."""
-    region = pya.Region(cell.begin_shapes_rec(layer[name]))
-    region.merge()
-    return [polygon.bbox().to_dtype(ly.dbu).transformed(trans) for polygon in region.each()]
-
-
-class Placed:
-    """A placed PCell: its source/drain stripes and gate fingers in order along the row."""
-
-    def __init__(self, cell, x, y, rotated=False):
-        # put the active's lower-left corner at (x, y)
-        active = pya.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(ly.dbu)
-        rotation = pya.DTrans(pya.DTrans.R90) if rotated else pya.DTrans()
-        active = active.transformed(rotation)
-        self.trans = pya.DTrans(pya.DVector(x - active.left, y - active.bottom)) * rotation
-        top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
-        key = (lambda b: b.center().y) if rotated else (lambda b: b.center().x)
-        self.stripes = sorted(shapes_of(cell, "m1", self.trans), key=key)
-        self.gates = sorted(shapes_of(cell, "poly", self.trans), key=key)
-        self.active = active.transformed(pya.DTrans(pya.DVector(x - active.left, y - active.bottom)))
-
+block = Block("csa")
+ly, top, layer = block.ly, block.top, block.layer
+box, hline, vline, via = block.box, block.hline, block.vline, block.via
+poly_contact, pin, pcell, shapes_of = block.poly_contact, block.pin, block.pcell, block.shapes_of
+Placed, tower = block.placed, block.tower
 
 # ---------------------------------------------------------------- floorplan
 # Three MIM capacitors cover the block: the two bias filters (VDD on their
@@ -277,18 +205,6 @@ for cell, x, y in ((c1, 0.6, C1_BOTTOM), (c1, 0.6, C2_BOTTOM), (cf, CF_LEFT, CF_
 box("tm1", 0.6 + 0.51, C1_BOTTOM + 0.09, 0.6 + CAP_W - 0.51, C2_BOTTOM + CAP_L - 0.09)
 
 
-def tower(x, y, tab_to_x, tab_to_y):
-    """Top plate down to Metal4: TopMetal1 tab, TopVia1, a Metal5 island, Via4."""
-    if tab_to_y == y:
-        box("tm1", min(x - 0.63, tab_to_x), y - 0.82, max(x + 0.63, tab_to_x), y + 0.82)
-    else:
-        box("tm1", x - 0.82, min(y - 0.63, tab_to_y), x + 0.82, max(y + 0.63, tab_to_y))
-    box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    box("m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-    box("via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("m4", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-
-
 # IN: Cf's top plate straight down to xm1's gate contact; the tab covers
 # the whole of Cf's top-metal plate
 tower(x_in, Y_IN, CF_LEFT + CF_SIDE - 0.285, Y_IN)
@@ -306,8 +222,5 @@ box("m1", ab_vdd0.left, y_vdd - 0.15, x_vdd, y_vdd + 0.15)
 pin("FB", "m5", WIDTH - 0.6, HEIGHT - 0.6, WIDTH - 0.1, HEIGHT - 0.1)
 
 # ---------------------------------------------------------------- write
-os.makedirs("build/gds", exist_ok=True)
-ly.write("build/gds/csa.gds")
-size = top.dbbox()
-print(f"csa: {size.width():.2f} um x {size.height():.2f} um = {size.width() * size.height():.1f} um2")
+block.write()
 print(f"caps {CAP_W} x {CAP_L}, block {WIDTH} x {HEIGHT}")

@@ -1,100 +1,24 @@
 # Krummenacher feedback layout
 import os
+import sys
 
 import pya
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("krum")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Block  # noqa: E402
 
-LAYERS = {
-    "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0), "m5pin": (67, 2),
-    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2), "m4pin": (50, 2),
-}
-layer = {name: ly.layer(*numbers) for name, numbers in LAYERS.items()}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-CUTS = ["via1", "via2", "via3", "via4"]
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hline(metal, x1, x2, y, width=0.3):
-    box(metal, x1, y - width / 2, x2, y + width / 2)
-
-
-def vline(metal, x, y1, y2, width=0.3):
-    box(metal, x - width / 2, y1, x + width / 2, y2)
-
-
-def via(x, y, lower, upper):
-    """Vias from metal `lower` up to metal `upper` at (x, y), with landing pads."""
-    first, last = METALS.index(lower), METALS.index(upper)
-    for index in range(first, last):
-        box(CUTS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for index in range(first, last + 1):
-        half = 0.19 if first < index < last else 0.15
-        box(METALS[index], x - half, y - half, x + half, y + half)
-
-
-def poly_contact(x, y):
-    """Contact centred at (x, y) on a 0.3 um poly pad with its first-metal cover."""
-    box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-def pin(name, metal, x1, y1, x2, y2):
-    box(metal, x1, y1, x2, y2)
-    box(metal + "pin", x1, y1, x2, y2)
-    top.shapes(layer[metal + "pin"]).insert(pya.DText(name, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
-
-
-def pcell(name, **params):
-    cell = ly.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"the kit has no PCell {name}")
-    return cell
-
-
-def shapes_of(cell, name, trans):
-    """Merged boxes of one layer of a placed cell, in block coordinates."""
-    region = pya.Region(cell.begin_shapes_rec(layer[name]))
-    region.merge()
-    boxes = [polygon.bbox().to_dtype(ly.dbu).transformed(trans) for polygon in region.each()]
-    return boxes
-
-
-class Placed:
-    """A placed PCell: its source/drain stripes and gate fingers in order along the row."""
-
-    def __init__(self, cell, x, y, rotated=False):
-        # put the active's lower-left corner at (x, y)
-        active = pya.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(ly.dbu)
-        if rotated:
-            rotation = pya.DTrans(pya.DTrans.R90)
-            active = active.transformed(rotation)
-        else:
-            rotation = pya.DTrans()
-        self.trans = pya.DTrans(pya.DVector(x - active.left, y - active.bottom)) * rotation
-        top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
-        key = (lambda b: b.center().y) if rotated else (lambda b: b.center().x)
-        self.stripes = sorted(shapes_of(cell, "m1", self.trans), key=key)
-        self.gates = sorted(shapes_of(cell, "poly", self.trans), key=key)
-        self.active = active.transformed(pya.DTrans(pya.DVector(x - active.left, y - active.bottom)))
-
+block = Block("krum")
+ly, top, layer = block.ly, block.top, block.layer
+box, hline, vline, via = block.box, block.hline, block.vline, block.via
+poly_contact, pin, pcell, shapes_of = block.poly_contact, block.pin, block.pcell, block.shapes_of
+Placed, tower = block.placed, block.tower
 
 # ---------------------------------------------------------------- devices
 unit = pcell("nmos", w="1u", l="5u", ng=1)                 # tail units
 unit_small = pcell("nmos", w="0.16u", l="5u", ng=1)        # integrator tail xit
 follower_row = pcell("nmos", w="6u", l="3u", ng=4)         # dummy, half, half, dummy
 return_pair = pcell("nmos", w="4u", l="1u", ng=2)          # xma | xmb
-integrator_row = pcell("nmos", w="24u", l="2u", ng=6)      # D A B B A D
+integrator_row = pcell("nmos", w="6u", l="2u", ng=6)       # D A B B A D, 1 um fingers
 mirror = pcell("pmos", w="2u", l="8u", ng=2)               # xla | xlb
 diode = pcell("pmos", w="6u", l="1u", ng=2)                # xpc, two fingers
 compensation = pcell("pmos", w="0.15u", l="10u", ng=1)     # xm2
@@ -273,6 +197,10 @@ pair_i = Placed(integrator_row, X_MAIN, Y_INT)
 IA_TRACK, ITAIL_TRACK, KF_TRACK = Y_INT + 0.5, Y_INT + 1.5, Y_INT + 2.5
 GB_BUS, FA_BUS = Y_INT - 0.34, Y_INT + 4.34
 x_end = pair_i.stripes[-1].right
+# The fingers are 1 um tall: each stripe's first metal runs up over the
+# three tracks.
+for stripe in pair_i.stripes:
+    box("m1", stripe.left, stripe.bottom, stripe.right, KF_TRACK + 0.15)
 for y in (IA_TRACK, KF_TRACK):
     hline("m2", pair_i.stripes[0].left - 0.1, x_end + 0.1, y)
 hline("m2", pair_i.stripes[0].left - 0.1, drain_x["I"][0] + 0.2, ITAIL_TRACK)
@@ -566,25 +494,10 @@ for cell, x, y in ((ckf, MIM_LEFT, CKF_BOTTOM), (ckg, MIM_LEFT, CKG_BOTTOM), (ch
 box("m5", MIM_LEFT - 0.6, CKF_BOTTOM + CKF_L, MIM_LEFT + CKG_W + 0.6, CKG_BOTTOM)
 
 
-def tower(x, y, tab_to_x, tab_to_y):
-    """Top plate down to Metal4: TopMetal1 tab, TopVia1, a Metal5 island, Via4."""
-    if tab_to_y == y:
-        box("tm1", min(x - 0.63, tab_to_x), y - 0.82, max(x + 0.63, tab_to_x), y + 0.82)
-    else:
-        box("tm1", x - 0.82, min(y - 0.63, tab_to_y), x + 0.82, max(y + 0.63, tab_to_y))
-    box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    box("m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-    box("via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("m4", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-
-
 TOWER_X = 0.63
 tower(TOWER_X, KF_TOWER, MIM_LEFT + 0.5, KF_TOWER)
 tower(TOWER_X, KG_TOWER, MIM_LEFT + 0.5, KG_TOWER)
 tower(CH_TOWER[0], CH_TOWER[1], CH_TOWER[0], CH_BOTTOM + 0.5)
 
 # ---------------------------------------------------------------- write
-os.makedirs("build/gds", exist_ok=True)
-ly.write("build/gds/krum.gds")
-size = top.dbbox()
-print(f"krum: {size.width():.2f} um x {size.height():.2f} um = {size.width() * size.height():.1f} um2")
+block.write()

@@ -1,5 +1,6 @@
 # Trim DAC layout
 import os
+import sys
 
 import pya
 
@@ -16,21 +17,11 @@ GROUP_NETS = {"A": "n3", "B": "n2", "C": "n1", "D": "n0", "X": "VBPD"}
 # bit slices from left to right: bit, and the column (from the centre) that feeds its switches
 SLICES = [(3, -9), (2, -4), (0, 0), (1, 6)]
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("tdac")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Block  # noqa: E402
 
-LAYERS = {
-    "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2),
-}
-layer = {name: ly.layer(*numbers) for name, numbers in LAYERS.items()}
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+block = Block("tdac")
+ly, top, layer, box, pcell = block.ly, block.top, block.layer, block.box, block.pcell
 
 
 def place(cell, x, y, rotation=pya.DTrans.R0):
@@ -46,22 +37,13 @@ def via2(x, y):
 
 
 def poly_contact(x, y):
-    """Contact centred at (x, y) on a 0.3 um poly pad with its first-metal cover."""
-    box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("m1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+    """Contact on a 0.3 um poly pad with a 0.16 x 0.26 um first-metal cover."""
+    block.poly_contact(x, y, m1_half=(0.08, 0.13))
 
 
 def pin(name, metal, x1, y1, x2, y2):
-    box(metal + "pin", x1, y1, x2, y2)
-    top.shapes(layer[metal + "pin"]).insert(pya.DText(name, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
-
-
-def pcell(name, **params):
-    cell = ly.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"the kit has no PCell {name}")
-    return cell
+    """A labelled pin; the wiring draws the metal under it."""
+    block.pin(name, metal, x1, y1, x2, y2, draw_metal=False)
 
 
 # make each device variant once
@@ -223,8 +205,5 @@ pin("VSS", "m1", digital_left, Y_TAP, digital_left + 0.5, Y_TAP + 0.3)
 box("nwell", well_left, Y_P - 0.31, well_right, NTAP_Y + 0.76)
 
 # write the block
-os.makedirs("build/gds", exist_ok=True)
-ly.write("build/gds/tdac.gds")
-size = top.dbbox()
-print(f"tdac: {size.width():.2f} um x {size.height():.2f} um = {size.width() * size.height():.1f} um2")
+block.write()
 print(f"tdac: {sum(ROW.count(g) for g in 'ABCD')} units, {ROW.count('X')} diode units, {ROW.count('E')} dummies")
