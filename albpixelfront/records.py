@@ -15,6 +15,7 @@ from .headroom import revision
 CODES = 16
 SAMPLE = re.compile(r"sample (\d+)")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 
 RECORDS = {
     "corners": {
@@ -87,11 +88,27 @@ def limit_text(spec):
     return " and ".join(words) or "reported"
 
 
-def value_table(specs, values):
-    """Every figure of every row, met or missed."""
+def unmeasured_rows(log):
+    """{row: reason} for the rows that a run of signoff sim left without figures.
+
+    Where any run of a row gives no value, signoff sim keeps none of the
+    row's figures, so the record names the row and the reason instead."""
+    found = {}
+    for line in log.splitlines():
+        if match := UNMEASURED.match(line.strip()):
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def value_table(specs, values, unmeasured=None):
+    """Every figure of every row, met or missed, and every row left without figures."""
     lines = ["| row | where | figure | limit | status |", "|---|---|---|---|---|"]
     missed = 0
     for spec in specs:
+        if spec["name"] in (unmeasured or {}):
+            reason = unmeasured[spec["name"]].replace("|", "/")
+            lines.append(f"| {spec['name']} | | none | {limit_text(spec)} | not measured: {reason} |")
+            missed += 0 if spec.get("stretch") else 1
         for where, value, netlist in values.get(spec["name"], []):
             # a row held only at some corners is not judged at the others
             if "corners" in spec and where.split()[0] not in spec["corners"]:
@@ -186,7 +203,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("docs/records"))
     args = parser.parse_args(argv)
     record = RECORDS[args.name]
-    commands, specs, values, summary = [], [], {}, ""
+    commands, specs, values, unmeasured, summary = [], [], {}, {}, ""
     try:
         for index, (config, benches, which, samples) in enumerate(record["runs"]):
             folder = Path("build/records") / f"{args.name}_{index}"
@@ -201,6 +218,7 @@ def main(argv=None):
                 names = which
             commands.append(" ".join(simulate(config, benches, names, samples, folder)))
             specs += [row for row in rows if row["name"] not in {s["name"] for s in specs}]
+            unmeasured.update(unmeasured_rows((folder / "sim.log").read_text()))
             for name, found in read_values(folder / "spec" / "values.csv").items():
                 values.setdefault(name, []).extend(found)
             if args.name == "mismatch":
@@ -210,7 +228,7 @@ def main(argv=None):
     except (RecordError, ResultsError) as error:
         print(f"records: error: {error}", file=sys.stderr)
         return 1
-    table, missed = value_table(specs, values)
+    table, missed = value_table(specs, values, unmeasured)
     args.out.mkdir(parents=True, exist_ok=True)
     target = args.out / f"{args.name}.md"
     text = (f"# {args.name.capitalize()} record\n\n"

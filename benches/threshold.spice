@@ -4,7 +4,10 @@
 * its DC step over the baseline. The charge threshold at the VTHR found is
 * then bisected as a check. Each run fires if the maximum of OUT over its
 * window passes VDD/2, taken afresh from that run's own plot; a run that
-* stops short or starts off the operating point ends the search. The const
+* stops short or starts off the operating point ends the search, except that
+* a trial whose operating point ngspice cannot find is run once more 2 uV
+* higher: at ss, 0 C, 1.32 V the operating point went to NaN at exactly
+* VTHR = 0.621914 V and converged 1 uV to either side (design-notes). The const
 * plot holds vthr_found (V), thr_found_e (e-) and thr_ok; the deck's VTHR
 * is left at vthr_found and its injection time at the one that
 * calibrate.spice kept in tinj_deck_s.
@@ -26,6 +29,7 @@ alterparam tinj = 10n
 
 * 2 bracket checks and 9 steps on VTHR, then 2 and 4 on the charge
 let thr_trial = 0
+let thr_nudge = 0
 while thr_trial lt 17
   let thr_v = (thr_v_fire + thr_v_quiet)/2
   let thr_e = 1000
@@ -46,6 +50,7 @@ while thr_trial lt 17
     let thr_e = thr_e_quiet
   end
   let thr_qv = thr_e/1000*tran2.qv1000
+  let thr_v = thr_v + thr_nudge
   set thr_v_s = "$&thr_v"
   set thr_qv_s = "$&thr_qv"
   alterparam vthr = $thr_v_s
@@ -66,11 +71,17 @@ while thr_trial lt 17
     let thr_ok = 0
   end
   let thr_begin = {$thr_run}.thr_start
+  destroy $thr_run
+  if thr_begin eq 0 and thr_nudge eq 0 and thr_ok
+    echo "note: threshold search: no operating point at VTHR = $thr_v_s V; the trial runs again 2 uV higher"
+    let thr_nudge = 2e-6
+    continue
+  end
+  let thr_nudge = 0
   if thr_begin eq 0
     echo "error: threshold search: a transient starts off the operating point"
     let thr_ok = 0
   end
-  destroy $thr_run
   if thr_ok eq 0
     break
   end

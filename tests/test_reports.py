@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from albpixelfront import headroom, noise_report, results
+from albpixelfront import headroom, noise_report, records, results
 
 NOISE = """onoise_total = 5.000000e-03
 onoise_total_n.xch.xcsa.xm1.nsg13_lv_nmos = 4.000000e-03
@@ -131,3 +131,22 @@ def test_results_call_a_row_without_limit_reported(tmp_path):
     text = "row,where,value,unit,netlist\nspread,\"tt, sigma of 30 samples\",440.0,e- rms,schematic\n"
     table = results.rows([{"name": "spread", "stretch": True, "unit": "e- rms"}], _values(tmp_path, text), set())
     assert "| spread | reported e- rms | 440 | 440 (tt, sigma of 30 samples) | reported, schematic |" in table
+
+
+# a record names a row that a run left without figures, and counts it missed
+RECORD_LOG = """hit tt: works=1
+row channel_works, not measured: 1 of 11 runs gave no value: at ss_0c_1v32, ngspice: error: a | b
+row t_fire, met on the schematic: 16.7 ns (at most 35) at tt
+"""
+
+
+def test_record_lists_a_row_without_figures_as_missed():
+    unmeasured = records.unmeasured_rows(RECORD_LOG)
+    assert unmeasured == {"channel_works": "1 of 11 runs gave no value: at ss_0c_1v32, ngspice: error: a | b"}
+    specs = [{"name": "channel_works", "min": 1}, {"name": "t_fire", "max": 35, "unit": "ns"}]
+    values = {"t_fire": [("tt", 16.7, "schematic")]}
+    table, missed = records.value_table(specs, values, unmeasured)
+    assert missed == 1
+    row = next(line for line in table.splitlines() if line.startswith("| channel_works"))
+    assert "not measured" in row and row.count("|") == 6
+    assert "| t_fire | tt | 16.7 ns | at most 35 | met, schematic |" in table

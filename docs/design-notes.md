@@ -555,6 +555,50 @@ switched the kit's mismatch off everywhere. Fix: the spread record runs with
 `--schematic`. Its gain run also stopped on a trim bench that now proves its
 operating point first; the spread script does so too.
 
+## Crossings
+
+**Integrating pair out of saturation at fs, 70 C, 1.08 V.** The crossings
+record (commit 5185749) found xib 9 mV short of its bar (4 UT, 118 mV) with
+10 nA of leakage. KF is one Vsg of the compensation device under VDD, and the
+slow PMOS needs 0.54 V there, so KF sat at 0.536 V; the 8u/2u pair carried
+its 4 nA tail at a Vgs of 2 mV, so the tail sat at the followers' level,
+0.427 V, and xib had only 109 mV. A longer or wider compensation device costs
+noise, and lower follower outputs take the margin from the Krummenacher tail
+at ss, 0 C. Fix: xia and xib at W/L 1 (2u/2u). Their larger Vgs lowers the
+tail, more when hot than when cold, as weak inversion does: xib 53 mV past its
+bar at fs, 70 C, 1.08 V, and the integrator tail still 93 mV or more past its
+own at 0 C (headroom bench at slow_cold, fs, sf and fast_cold with temperature
+and supply at both ends, commit bea93a6). 4u/4u, 4u/3u and 3u/2u gave 29 to
+37 mV, too close to the 30 mV bar, and a doubled tail current gained 3 mV at
+8u/2u. The price is matching: 4 um2 instead of 16, about twice the pair's
+share of the threshold spread before trim (docs/records/spread.md).
+
+**DAC bench without an operating point at ss, 0 C, 1.32 V.** At code 13 one
+40 uV step of the VTHR sweep near the trip needed more than ngspice's default
+50 Newton iterations (itl2); the fallback of gmin stepping and source
+stepping failed, and ngspice's transient operating point then ran for over
+17 minutes. The same sweep alone converged, so the failure depends on the
+state the earlier analyses leave. Fix: itl2 = 200 in the dac bench; the whole
+bench then ran in 2.5 minutes at that corner (DNL 0.17 LSB, range 1569 e-,
+commit bea93a6).
+
+**Threshold search without an operating point at ss, 0 C, 1.32 V.** The
+crossings record of commit bea93a6 got no figure from hit, tot and twohit at
+that crossing: one trial of the threshold search, VTHR = 0.621914 V, found no
+operating point (every fallback failed and the solution went to NaN), and
+ngspice's transient operating point left the channel latched with OUT high,
+which the search rightly refused. The same operating point converged at once
+1 uV to either side, so it is a numerical knife edge, not a second state of
+the circuit. Fix: benches/threshold.spice runs such a trial once more 2 uV
+higher (about 0.1 e-); a trial that fails twice still ends the search.
+
+**A record that dropped unmeasured rows.** signoff sim keeps no figure of a
+row when any of its runs gives none, and the record script built its table
+from the figures alone, so that crossings record said "Rows missed: 0" with
+hit, tot and twohit missing at all eleven crossings. Fix: the record reads
+signoff sim's "not measured" lines and lists each such row with its reason,
+counted as missed (tests/test_reports.py).
+
 ## Discriminator and DAC
 
 The figures in this section come from the discriminator's and the DAC's own
