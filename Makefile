@@ -10,7 +10,7 @@ export KLAYOUT_PATH
 DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
 DRAWN := $(filter-out picture drawing,$(DRAWN))
 
-.PHONY: typ test unit signoff layout extract pictures corners crossings mc spread hysteresis headroom clean
+.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom clean
 
 # whole channel at typical
 typ:
@@ -60,7 +60,7 @@ crossings:
 	$(PYTHON) -m albpixelfront.records crossings
 
 # fixed-seed mismatch run, 100 samples at tt: docs/records/mismatch.md
-mc:
+mc mismatch:
 	$(PYTHON) -m albpixelfront.records mismatch
 
 # threshold spread by matched group, 20 samples at tt: docs/records/spread.md
