@@ -41,7 +41,7 @@ pictures: layout
 	done
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 signoff:
 	@for config in $(CONFIGS); do \
