@@ -72,6 +72,11 @@ class Block:
         region.merge()
         return [polygon.bbox().to_dtype(self.ly.dbu).transformed(trans) for polygon in region.each()]
 
+    def names(self):
+        """The layout, top cell, layer map and drawing calls, for a script's own names."""
+        return (self.ly, self.top, self.layer, self.box, self.hline, self.vline, self.via,
+                self.poly_contact, self.pin, self.pcell, self.shapes_of, self.placed, self.tower)
+
     def placed(self, cell, x, y, rotated=False):
         return Placed(self, cell, x, y, rotated)
 

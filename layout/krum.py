@@ -8,10 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import Block  # noqa: E402
 
 block = Block("krum")
-ly, top, layer = block.ly, block.top, block.layer
-box, hline, vline, via = block.box, block.hline, block.vline, block.via
-poly_contact, pin, pcell, shapes_of = block.poly_contact, block.pin, block.pcell, block.shapes_of
-Placed, tower = block.placed, block.tower
+(ly, top, layer, box, hline, vline, via, poly_contact, pin, pcell, shapes_of,
+ Placed, tower) = block.names()
 
 # ---------------------------------------------------------------- devices
 unit = pcell("nmos", w="1u", l="5u", ng=1)                 # tail units
