@@ -165,5 +165,7 @@ on all cores (110 s on one, in the CI run of commit bac4479, which took
 each, eight at a time, and are 67 of the 117 core-minutes; two samples alone
 took 122 s of one core each on commit a61cb88 and 132 s on commit 4e5eddb,
 run side by side. The earlier figure of 50 to 80 s a sample in this README
-was not reproduced. A 2-core machine needs about 117/2, some 60 minutes,
+was not reproduced. The same work varies with this machine's speed: .ci/run
+on a clean clone of commit 1aafee2, whose figures equal those of 3f9b99a,
+took 20 minutes 34 s and 137 core-minutes, also on 8 otherwise idle cores. A 2-core machine needs about 117/2, some 60 minutes,
 within CI's 120-minute cap.
