@@ -9,8 +9,8 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 * itl2: at ss, 0 C, 1.32 V the discriminator flips so steeply that a 40 uV
 * step near the trip took more than the default 50 Newton iterations, and the
 * fallback (gmin and source stepping, then ngspice's transient operating
-* point) ran for over 17 minutes without a result; 200 iterations a point
-* converge directly (design-notes, crossing_dac_ss_0c_1v32).
+* point) ran for over 17 minutes without a result; with 200 iterations a
+* point the whole bench ran there in 2.5 minutes (design-notes, Crossings).
 .options reltol=1e-4 method=gear itl2=200
 
 .include opcheck.spice

@@ -6,7 +6,7 @@
 * window passes VDD/2, taken afresh from that run's own plot; a run that
 * stops short or starts off the operating point ends the search, except that
 * a trial whose operating point ngspice cannot find is run once more 2 uV
-* higher: at ss, 0 C, 1.32 V the operating point went to NaN at exactly
+* higher: at ss, 0 C, 1.32 V ngspice found no operating point at exactly
 * VTHR = 0.621914 V and converged 1 uV to either side (design-notes). The const
 * plot holds vthr_found (V), thr_found_e (e-) and thr_ok; the deck's VTHR
 * is left at vthr_found and its injection time at the one that

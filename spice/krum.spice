@@ -25,7 +25,7 @@ xtail tail VBNK VSS VSS sg13_lv_nmos w=1u l=5u $ Ik, one tail unit, 25 nA at tt
 * A second pair on the same followers with its own mirror load drives Ckf.
 * It balances at any leakage, so the baseline sits at VREF plus the offset of
 * this pair and the followers.
-xia ia fa itail VSS sg13_lv_nmos w=2u l=2u $ W/L 1: its Vgs keeps xib 50 mV past its bar at fs, 70 C, 1.08 V (8u/2u, at Vgs 0, fell 9 mV short); 4 um2, about 2.6 mV offset sigma
+xia ia fa itail VSS sg13_lv_nmos w=2u l=2u $ W/L 1: its Vgs keeps xib 53 mV past its bar at fs, 70 C, 1.08 V (8u/2u, at Vgs 0, fell 9 mV short) and xit 93 mV past its own cold; 4 um2, 2.6 mV offset sigma (spread record)
 xib kf gb itail VSS sg13_lv_nmos w=2u l=2u $ matches xia; drawn as two 1u fingers, as xia
 * Drawn as dummy, A, B, B, A, dummy with shared sources. The dummies sit
 * on ia with their gates on the tail, below their sources, so they stay off.

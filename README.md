@@ -69,9 +69,9 @@ extracted netlist at tt, slow_cold and fast_cold (signoff/BLOCK.toml).
 
 You need ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under
 `PDK_ROOT`, Python 3 with NumPy, pytest and pytest-xdist (the unit tests run
-on every core), GNU make, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+on every core), GNU make, and `signoff`, the project's sign-off tool. Only
+a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`.
 
 ```
 make typ      # the whole channel at typical: hit, noise and power
@@ -118,7 +118,8 @@ commands that made it, failures included:
 
 layout/drawing.py holds the drawing calls that the block scripts share.
 
-Sizes are those that `make layout` printed in the CI run of commit 3f9b99a. Each drawn block has a configuration of its own, signoff/BLOCK.toml (kind
+Sizes are those that `make layout` printed in the CI run of commit 3f9b99a.
+Each drawn block has a configuration of its own, signoff/BLOCK.toml (kind
 analog), with zero DRC errors, an LVS match and one row on the block alone;
 signoff/albpixelfront.toml simulates their extracted netlists in every
 channel bench. The four blocks take 1494 um2 drawn apart, against the 1512
@@ -167,5 +168,6 @@ took 122 s of one core each on commit a61cb88 and 132 s on commit 4e5eddb,
 run side by side. The earlier figure of 50 to 80 s a sample in this README
 was not reproduced. The same work varies with this machine's speed: .ci/run
 on a clean clone of commit 1aafee2, whose figures equal those of 3f9b99a,
-took 20 minutes 34 s and 137 core-minutes, also on 8 otherwise idle cores. A 2-core machine needs about 117/2, some 60 minutes,
-within CI's 120-minute cap.
+took 20 minutes 34 s and 137 core-minutes, also on 8 otherwise idle cores.
+A 2-core machine needs about 117/2 to 137/2, some 60 to 70 minutes, within
+CI's 120-minute cap.

@@ -56,7 +56,10 @@ with a mirror load (below), so no current ratio sets the baseline any more.
 With one matched group mismatched at a time (`make spread`, 20 seeds at tt,
 docs/records/spread.md of commit f2b0d19) the groups add to 169 e- rms, the
 discriminator's input pair 128 e- of it; the CI run of commit b2ccfd0 gives
-185.5 e- rms over 30 samples before trim.
+185.5 e- rms over 30 samples before trim. Since the integrating pair went to
+W/L 1 for headroom (Crossings, below) the groups add to 198 e- rms
+(docs/records/spread.md, commit bea93a6), 100 samples give 264.9 e- rms
+(docs/records/mismatch.md) and the CI run of commit 3f9b99a 234.1 e- rms.
 **VREF window closes with fast devices hot.** With VREF at 0.6 V the
 Krummenacher tail sat 0.218 V under IN at tt and 0.158 V at fast_cold, but
 at ff, 70 C only 0.026 V, so Ma conducted from IN during a hit
@@ -127,7 +130,8 @@ sink that keeps the diode into IN conducting adds 7.8 % (noise bench's post
 script at tt, CI run of commit b2ccfd0). Not fixed: two compensation devices in series would halve xm2's
 share but, tried before the diode into IN was added, left the integrating
 pair 7 mV short of saturation at ss, 70 C, 1.08 V; the sink could run at
-1 nA. The stretch row gates nothing.
+1 nA. The stretch row gates nothing. With the integrating pair at W/L 1 the
+ENC at tt is 141.0 e- (CI run of commit 3f9b99a).
 
 **A port and a node of one name.** The first hold circuit named its internal
 node `hold` beside the port `HOLD`; SPICE names are not case-sensitive, so the
@@ -567,10 +571,12 @@ noise, and lower follower outputs take the margin from the Krummenacher tail
 at ss, 0 C. Fix: xia and xib at W/L 1 (2u/2u). Their larger Vgs lowers the
 tail, more when hot than when cold, as weak inversion does: xib 53 mV past its
 bar at fs, 70 C, 1.08 V, and the integrator tail still 93 mV or more past its
-own at 0 C (headroom bench at slow_cold, fs, sf and fast_cold with temperature
-and supply at both ends, commit bea93a6). 4u/4u, 4u/3u and 3u/2u gave 29 to
-37 mV, too close to the 30 mV bar, and a doubled tail current gained 3 mV at
-8u/2u. The price is matching: 4 um2 instead of 16, about twice the pair's
+own at 0 C (`signoff sim records/crossings-headroom.toml headroom` at
+slow_cold, fs, sf and fast_cold with temperature and supply at both ends, on
+commit b658b81, whose circuit is bea93a6's). Trial runs of the same bench on
+commit 4e5eddb's circuit with only the pair changed: 4u/4u, 4u/3u and 3u/2u
+gave 29 to 37 mV, too close to the 30 mV bar, and a doubled tail current
+gained 3 mV at 8u/2u. The price is matching: 4 um2 instead of 16, about twice the pair's
 share of the threshold spread before trim (docs/records/spread.md).
 
 **DAC bench without an operating point at ss, 0 C, 1.32 V.** At code 13 one
@@ -579,13 +585,15 @@ share of the threshold spread before trim (docs/records/spread.md).
 stepping failed, and ngspice's transient operating point then ran for over
 17 minutes. The same sweep alone converged, so the failure depends on the
 state the earlier analyses leave. Fix: itl2 = 200 in the dac bench; the whole
-bench then ran in 2.5 minutes at that corner (DNL 0.17 LSB, range 1569 e-,
-commit bea93a6).
+bench then ran in 2.5 minutes at that corner (a run of the dac bench there on
+bea93a6's circuit; DNL 0.17 LSB and range 1569 e- in docs/records/crossings.md,
+commit a61cb88).
 
 **Threshold search without an operating point at ss, 0 C, 1.32 V.** The
 crossings record of commit bea93a6 got no figure from hit, tot and twohit at
 that crossing: one trial of the threshold search, VTHR = 0.621914 V, found no
-operating point (every fallback failed and the solution went to NaN), and
+operating point (direct Newton, gmin and source stepping all failed; with
+some options added the printed solution was NaN), and
 ngspice's transient operating point left the channel latched with OUT high,
 which the search rightly refused. The same operating point converged at once
 1 uV to either side, so it is a numerical knife edge, not a second state of
