@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
-DRAWN := $(filter-out picture drawing,$(DRAWN))
+DRAWN := $(filter-out picture drawing routing channel,$(DRAWN))
 
 .PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom clean
 
@@ -19,10 +19,10 @@ typ:
 # what CI runs
 test: unit layout signoff
 
-# the drawn blocks: build/gds/BLOCK.gds
+# the drawn blocks, then the channel from them: build/gds/CELL.gds
 layout:
 	@mkdir -p build/gds
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) channel; do \
 	  echo "layout $$cell"; \
 	  $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; \
 	done
@@ -36,7 +36,7 @@ extract: layout
 
 # small pictures of the drawn blocks in docs/
 pictures: layout
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) channel; do \
 	  $(KLAYOUT) -zz -rd cell=$$cell -r layout/picture.py || exit 1; \
 	done
 
