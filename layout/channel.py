@@ -83,10 +83,22 @@ WIDTH = {"VSS": 0.5, "VDD": 0.5}
 extent = top.dbbox()
 router = Router(block, pya.DBox(extent.left - 1, extent.bottom - 1, extent.right + 1, extent.top + 1))
 only = os.environ.get("NETS")
+# Keep every later wire 0.5 um clear of IN on every layer: no other net runs
+# beside, over or under the bump wire.
+keep_out = None
 for net, ends in NETS:
     if only and net not in only.split(","):
         continue
-    router.route(net, [pins[cell][name] for cell, name in ends], width=WIDTH.get(net, 0.3))
+    router.route(net, [pins[cell][name] for cell, name in ends], width=WIDTH.get(net, 0.3),
+                 keep_out=keep_out)
+    if net == "IN":
+        bump = pya.Region()
+        for name in router.owner:
+            for owner, region in router.owner[name]:
+                if owner == "IN":
+                    bump += region
+        bump = bump.sized(int(0.5 / ly.dbu))
+        keep_out = {name: bump for name in router.owner}
 router.close_notches([net for net, ends in NETS])
 
 # ---------------------------------------------------------------- ports
