@@ -521,8 +521,11 @@ def _read(path, what):
 
 def run(args):
     header, header_text = _read(_env("SIGNOFF_HEADER"), "header")
-    netlist, _ = _read(_env("SIGNOFF_NETLIST"), "netlist")
+    netlist, netlist_text = _read(_env("SIGNOFF_NETLIST"), "netlist")
     _, channel_text = _read(args.channel, "channel")
+    # the drawn channel, once a cell, comes with the netlist
+    if re.search(r"(?im)^\.subckt\s+channel\s", netlist_text):
+        channel_text = ""
     _, bench_text = _read(args.bench, "bench")
     folder = Path(_env("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
