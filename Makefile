@@ -10,7 +10,7 @@ export KLAYOUT_PATH
 DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
 DRAWN := $(filter-out picture drawing routing channel,$(DRAWN))
 
-.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom clean
+.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters datasheet clean
 
 # whole channel at typical
 typ:
@@ -77,3 +77,12 @@ headroom:
 
 clean:
 	rm -rf build
+
+# the model's parameters at the four corners: albpixelfront/model_parameters.json
+model-parameters:
+	@for corner in tt slow_cold slow_hot fast_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model_$$corner || exit 1; \
+	done
+	$(PYTHON) -m albpixelfront.model_bench --collect albpixelfront/model_parameters.json \
+	  build/model_tt build/model_slow_cold build/model_slow_hot build/model_fast_cold \
+	  --run "signoff sim $(CONFIG) model on commit $$(git describe --always --dirty)"

@@ -325,12 +325,51 @@ def run(args):
     return figures
 
 
+def collect(target, folders, run_name):
+    """Gather the parameters that the bench wrote at each corner into one file."""
+    corners = {}
+    for folder in folders:
+        paths = sorted(Path(folder).glob("spec/model/*/model_parameters.json"))
+        if not paths:
+            raise BenchError(f"{folder}: no spec/model/CORNER/model_parameters.json")
+        for path in paths:
+            try:
+                data = json.loads(path.read_text())
+            except (OSError, json.JSONDecodeError) as err:
+                raise BenchError(f"{path}: unreadable: {err}") from err
+            for corner, values in data.items():
+                model.Parameters.from_dict(values)
+                if corner in corners:
+                    raise BenchError(f"corner {corner} comes twice")
+                corners[corner] = values
+    text = json.dumps({
+        "generated": "by make model-parameters (python3 -m albpixelfront.model_bench --collect); "
+                     "do not edit by hand",
+        "run": run_name,
+        "corners": corners,
+    }, indent=1)
+    Path(target).write_text(text + "\n")
+    progress(f"wrote {target}: {', '.join(sorted(corners))}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m albpixelfront.model_bench",
         description="Fit the model at the corner from block runs and compare it with the "
                     "transistors; figures on stdout as 'name = number'.")
-    parser.parse_args(argv)
+    parser.add_argument("--collect", nargs="+", metavar=("TARGET", "FOLDER"),
+                        help="write TARGET from the runs of signoff sim in each FOLDER")
+    parser.add_argument("--run", default="", help="with --collect: the run that made them")
+    args = parser.parse_args(argv)
+    if args.collect:
+        try:
+            if len(args.collect) < 2:
+                raise BenchError("--collect needs a target and at least one folder")
+            collect(args.collect[0], args.collect[1:], args.run)
+        except (BenchError, model.ModelError, OSError) as err:
+            print(f"model: error: {err}", file=sys.stderr)
+            return 1
+        return 0
     try:
         figures = run(None)
     except (BenchError, SessionError, measure.MeasureError, model.ModelError, ValueError, OSError) as err:
