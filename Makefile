@@ -10,7 +10,7 @@ export KLAYOUT_PATH
 DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
 DRAWN := $(filter-out picture drawing routing channel,$(DRAWN))
 
-.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters datasheet clean
+.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters tot-spread datasheet clean
 
 # whole channel at typical
 typ:
@@ -86,3 +86,7 @@ model-parameters:
 	$(PYTHON) -m albpixelfront.model_bench --collect albpixelfront/model_parameters.json \
 	  build/model_tt build/model_slow_cold build/model_slow_hot build/model_fast_cold \
 	  --run "signoff sim $(CONFIG) model on commit $$(git describe --always --dirty)"
+
+# time over threshold from each mismatch sample's return current, 30 samples at tt: docs/records/totspread.md
+tot-spread:
+	$(PYTHON) -m albpixelfront.records totspread

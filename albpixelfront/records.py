@@ -1,6 +1,7 @@
 """Corner, crossing and mismatch records."""
 
 import argparse
+import math
 import re
 import shutil
 import statistics
@@ -40,6 +41,11 @@ RECORDS = {
         "runs": [("records/hysteresis.toml", ["double_fire"], "tt", "0")],
         "about": "Trains of 20 hits of 2000 and of 10000 e- at tt with seeded noise at IN, "
                  "sized from the noise bench; OUT pulses counted per hit.",
+    },
+    "totspread": {
+        "runs": [("records/totspread.toml", ["return_mc"], "tt", "30")],
+        "about": "The Krummenacher block's return current for 30 fixed seeds at tt, turned into "
+                 "time over threshold at 10000 e- and 10 nA by the model's typical parameters.",
     },
     "mismatch": {
         "runs": [("signoff/albpixelfront.toml", ["trim", "dac"], "tt", "100")],
@@ -196,6 +202,36 @@ def spread_summary(folder):
     return "\n".join(lines)
 
 
+def tot_spread_summary(folder):
+    """Time over threshold at 10000 e- for each sample's return current and linear range."""
+    from . import model
+    found = sample_figures(folder, "return_mc")
+    typical = model.load("tt")
+    widths, failed = [], []
+    for number, figures in sorted(found.items()):
+        if figures.get("return_ok") != 1 or not {"return_large_na", "return_small_na"} <= set(figures):
+            failed.append(number)
+            continue
+        large, small = figures["return_large_na"] * 1e-9, figures["return_small_na"] * 1e-9
+        width = 15e-3 / math.atanh(small / large)
+        sample = model.Parameters.from_dict({**vars(typical), "return_current": [large, large],
+                                             "linear_range": [width, width]})
+        widths.append(model.time_over_threshold(sample, 10000, 10e-9) * 1e9)
+    if len(widths) < 2:
+        raise RecordError(f"too few return samples under {folder}")
+    nominal = model.time_over_threshold(typical, 10000, 10e-9) * 1e9
+    mean, sigma = statistics.mean(widths), statistics.stdev(widths)
+    return "\n".join([
+        "| figure | value |", "|---|---|",
+        f"| samples run, complete | {len(found)}, {len(widths)} |",
+        f"| time over threshold at 10000 e-, typical parameters | {nominal:.1f} ns |",
+        f"| time over threshold, mean of the samples | {mean:.1f} ns |",
+        f"| time over threshold, sigma | {sigma:.1f} ns ({100 * sigma / mean:.1f} %) |",
+        f"| shortest, longest | {min(widths):.1f} ns, {max(widths):.1f} ns |",
+        f"| samples without a figure | {', '.join(map(str, failed)) or 'none'} |",
+    ])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m albpixelfront.records",
                                      description="Run a record and write docs/records/NAME.md.")
@@ -225,6 +261,8 @@ def main(argv=None):
                 summary = mismatch_summary(folder)
             elif args.name == "spread":
                 summary = spread_summary(folder)
+            elif args.name == "totspread":
+                summary = tot_spread_summary(folder)
     except (RecordError, ResultsError) as error:
         print(f"records: error: {error}", file=sys.stderr)
         return 1

@@ -36,7 +36,7 @@ vrepbs repbs 0 dc 0.25
 
 .control
 * IN's level and the leakage, as the model run sets them
-set vin_s = 0.45
+set vin_s = 0.42
 set ileak_s = 10n
 alterparam vin = $vin_s
 alterparam ileak = $ileak_s
