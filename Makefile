@@ -10,7 +10,7 @@ export KLAYOUT_PATH
 DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
 DRAWN := $(filter-out picture drawing routing channel,$(DRAWN))
 
-.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters tot-spread datasheet clean
+.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters totspread datasheet clean
 
 # whole channel at typical
 typ:
@@ -88,5 +88,5 @@ model-parameters:
 	  --run "signoff sim $(CONFIG) model on commit $$(git describe --always --dirty)"
 
 # time over threshold from each mismatch sample's return current, 30 samples at tt: docs/records/totspread.md
-tot-spread:
+totspread:
 	$(PYTHON) -m albpixelfront.records totspread

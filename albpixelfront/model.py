@@ -137,10 +137,9 @@ def level(p, leak, vthr=None, code=8):
     return vthr + p.offset + (code - 8) * p.trim_step - p.at_leak("baseline", leak)
 
 
-def time_over_threshold(p, electrons, leak, vthr=None, code=8):
-    """OUT's pulse width: the amplifier's time over the trip level, less the
-    fire delay and plus the release delay at the slopes of its two crossings.
-    None if the hit does not reach the level."""
+def _edges(p, electrons, leak, vthr, code):
+    """Times and slopes of the amplifier's two crossings of the trip level,
+    or None if the hit does not reach it."""
     trip = level(p, leak, vthr, code)
     if trip <= 0:
         raise ModelError(f"the trip level sits {trip * 1e3:.1f} mV under the baseline")
@@ -153,11 +152,29 @@ def time_over_threshold(p, electrons, leak, vthr=None, code=8):
         raise ModelError("the pulse ended above the trip level")
     rise_at = time[first - 1] + (trip - v[first - 1]) / (v[first] - v[first - 1]) * STEP
     fall_at = time[last] + (v[last] - trip) / (v[last] - v[last + 1]) * STEP
-    rise_slope = (v[first] - v[first - 1]) / STEP
-    fall_slope = (v[last] - v[last + 1]) / STEP
+    return rise_at, fall_at, (v[first] - v[first - 1]) / STEP, (v[last] - v[last + 1]) / STEP
+
+
+def time_over_threshold(p, electrons, leak, vthr=None, code=8):
+    """OUT's pulse width: the amplifier's time over the trip level, less the
+    fire delay and plus the release delay at the slopes of its two crossings.
+    None if the hit does not reach the level."""
+    edges = _edges(p, electrons, leak, vthr, code)
+    if edges is None:
+        return None
+    rise_at, fall_at, rise_slope, fall_slope = edges
     fire = delay(p.fire_slope, p.fire_delay, rise_slope)
     release = delay(p.release_slope, p.release_delay, fall_slope)
     return fall_at + release - rise_at - fire
+
+
+def fire_time(p, electrons, leak, vthr=None, code=8):
+    """From the charge's arrival to OUT's rise: the amplifier's crossing of
+    the trip level plus the fire delay at its slope. None if it does not fire."""
+    edges = _edges(p, electrons, leak, vthr, code)
+    if edges is None:
+        return None
+    return edges[0] + delay(p.fire_slope, p.fire_delay, edges[2])
 
 
 def threshold(p, leak, vthr=None, code=8):

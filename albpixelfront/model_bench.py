@@ -299,14 +299,18 @@ def run(args):
 
     # model figures
     tot_model = model.time_over_threshold(parameters, CHECK_E, 10e-9)
-    if tot_model is None:
-        raise BenchError(f"the model does not fire on {CHECK_E:.0f} e-")
+    tot_dark = model.time_over_threshold(parameters, CHECK_E, 0.0)
+    fire = model.fire_time(parameters, 2 * model.threshold(parameters, 10e-9), 10e-9)
+    if tot_model is None or tot_dark is None or fire is None:
+        raise BenchError("the model does not fire on a hit over its threshold")
     ideal = (returns[10e-9]["ik_na"] - returns[10e-9]["ib_ref_na"]) * 1e-9
     figures = {
         "tot_model_ns": tot_model * 1e9,
         "tot_transistor_ns": tot_transistors * 1e9,
         "tot_error_pct": abs(tot_model - tot_transistors) / tot_transistors * 100,
         "tot_nonlinearity_pct": model.nonlinearity(parameters),
+        "leak_shift_pct": abs(tot_dark - tot_model) / tot_model * 100,
+        "t_fire_ns": fire * 1e9,
         "gain_uv_per_e": gain * 1e6,
         "rise_ns": rise * 1e9,
         "return_na": parameters.return_current[1] * 1e9,
