@@ -10,7 +10,7 @@ export KLAYOUT_PATH
 DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
 DRAWN := $(filter-out picture drawing routing channel,$(DRAWN))
 
-.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters totspread datasheet clean
+.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters totspread schematic datasheet clean
 
 # whole channel at typical
 typ:
@@ -90,3 +90,7 @@ model-parameters:
 # time over threshold from each mismatch sample's return current, 30 samples at tt: docs/records/totspread.md
 totspread:
 	$(PYTHON) -m albpixelfront.records totspread
+
+# every transistor row's bench at the four corners on the schematic: docs/records/schematic.md and .csv
+schematic:
+	$(PYTHON) -m albpixelfront.records schematic

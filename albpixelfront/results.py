@@ -23,7 +23,8 @@ def read_values(path):
     """{row: [(where, value, netlist)]} from the sign-off's values.csv."""
     try:
         with open(path, newline="") as stream:
-            table = list(csv.DictReader(stream))
+            # a record's copy opens with a line that names its generator
+            table = list(csv.DictReader(line for line in stream if not line.startswith("#")))
     except OSError as error:
         raise ResultsError(f"{path}: {error.strerror}") from error
     if not table or not {"row", "where", "value", "netlist"} <= set(table[0]):
@@ -63,26 +64,70 @@ def margin(spec, value):
     return min(bars) if bars else 0.0
 
 
-def rows(specs, values, pending):
-    """One table row a specification row: limit, figure at tt, worst, status."""
-    lines = ["| row | limit | at tt | worst (where) | status |", "|---|---|---|---|---|"]
+# the model's own figure for a row, printed by the model bench at each corner
+MODEL_FIGURES = {
+    "enc": "enc_model_e", "enc_typ_stretch": "enc_model_e",
+    "t_fire": "t_fire_ns", "t_fire_typ": "t_fire_ns", "tot_leakage": "leak_shift_pct",
+}
+SCHEMATIC = Path("docs/records/schematic.csv")
+MODEL_LOGS = Path("build/signoff/albpixelfront/spec/model")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def model_values(folder):
+    """{figure: [(corner, value)]} from the model bench's logs of a sign-off run."""
+    found = {}
+    logs = sorted(Path(folder).glob("*/command.log"))
+    if not logs:
+        raise ResultsError(f"{folder}: no model bench logs")
+    for log in logs:
+        for line in log.read_text().splitlines():
+            if match := FIGURE.match(line.strip()):
+                try:
+                    found.setdefault(match.group(1), []).append((log.parent.name, float(match.group(2))))
+                except ValueError as error:
+                    raise ResultsError(f"{log}: {line.strip()!r} has no number") from error
+    return found
+
+
+def _cell(spec, found):
+    """'tt / worst (where)' of [(where, value)], worst by the row's bars."""
+    if not found:
+        return ""
+    typical = [value for where, value in found if where.split(",")[0].split()[0] == "tt"]
+    where, worst = min(found, key=lambda item: margin(spec, item[1]))
+    return (f"{typical[0]:.4g} / " if len(typical) == 1 else "") + f"{worst:.4g} ({where})"
+
+
+def rows(specs, values, pending, schematic=None, model=None):
+    """One table row a specification row: its limit; the model's, the
+    schematic's and the extracted figure, each at tt and at its worst; and
+    the status of the sign-off figure."""
+    schematic, model = schematic or {}, model or {}
+    lines = ["| row | limit | model: tt / worst | schematic: tt / worst | extracted: tt / worst | status |",
+             "|---|---|---|---|---|---|"]
     for spec in specs:
         name, unit = spec["name"], spec.get("unit", "")
         limit = " and ".join(f"{word} {spec[side]:g}" for side, word in (("min", "at least"), ("max", "at most")) if side in spec) or "reported"
         found = values.get(name, [])
-        typical = [value for where, value, _ in found if where.split(",")[0].split()[0] == "tt"]
+        columns = {"model": [], "schematic": [(w, v) for w, v, _ in schematic.get(name, [])], "extracted": []}
+        kind = "model" if spec.get("figure", "").startswith("model.") else None
+        for where, value, netlist in found:
+            columns[kind or ("schematic" if netlist == "schematic" else "extracted")].append((where, value))
+        if name in MODEL_FIGURES:
+            columns["model"] = model.get(MODEL_FIGURES[name], [])
+        cells = " | ".join(_cell(spec, columns[key]) for key in ("model", "schematic", "extracted"))
         if not found:
             status = "pending, not built yet" if name in pending else "not measured"
-            lines.append(f"| {name} | {limit} {unit} | | | {status} |")
+            lines.append(f"| {name} | {limit} {unit} | {cells} | {status} |")
             continue
         where, worst, netlist = min(found, key=lambda item: margin(spec, item[1]))
         met = margin(spec, worst) >= 0
         word = "reported" if limit == "reported" else "met" if met else "missed"
-        status = word + (" (stretch)" if spec.get("stretch") and word != "reported" else "") + f", {netlist}"
+        status = word + (" (stretch)" if spec.get("stretch") and word != "reported" else "")
         if not met and name in pending:
             status += ", pending"
-        at_tt = f"{typical[0]:.4g}" if len(typical) == 1 else ""
-        lines.append(f"| {name} | {limit} {unit} | {at_tt} | {worst:.4g} ({where}) | {status} |")
+        lines.append(f"| {name} | {limit} {unit} | {cells} | {status} |")
     return "\n".join(lines)
 
 
@@ -95,7 +140,7 @@ def main(argv=None):
         for config, path in CONFIGS:
             specs += load_specs(config)
             values.update(read_values(path))
-        table = rows(specs, values, pending_keys(PENDING))
+        table = rows(specs, values, pending_keys(PENDING), read_values(SCHEMATIC), model_values(MODEL_LOGS))
         text = readme.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1:
             raise ResultsError(f"{readme} needs one {BEGIN} and one {END}")

@@ -106,14 +106,38 @@ def test_results_pick_the_worst_corner_in_both_orders(tmp_path):
     header, *lines = VALUES.strip().splitlines()
     for text in ("\n".join([header, *lines]), "\n".join([header, *reversed(lines)])):
         table = results.rows(SPECS, _values(tmp_path, text), {"model_tot"})
-        assert "| enc | at most 180 e- rms | 120 | 150 (slow_hot) | met, configured |" in table
-        assert "| dac_range | at least 600 e- | 1200 | 1100 (fast_cold) | met, configured |" in table
-        assert "| model_tot | at most 10 % | | | pending, not built yet |" in table
+        assert "| enc | at most 180 e- rms |  |  | 120 / 150 (slow_hot) | met |" in table
+        assert "| dac_range | at least 600 e- |  |  | 1200 / 1100 (fast_cold) | met |" in table
+        assert "| model_tot | at most 10 % |  |  |  | pending, not built yet |" in table
+
+
+def test_results_set_model_schematic_and_extracted_apart(tmp_path):
+    schematic = _values(tmp_path, "row,where,value,unit,netlist\nenc,tt,118.0,e- rms,schematic\n"
+                                  "enc,slow_hot,146.0,e- rms,schematic\n")
+    model = {"enc_model_e": [("tt", 110.0), ("slow_hot", 130.0), ("fast_cold", 120.0)]}
+    specs = SPECS[:2] + [{"name": "model_tot", "figure": "model.tot_error_pct", "max": 10, "unit": "%"}]
+    values = _values(tmp_path, VALUES + "model_tot,tt,0.4,%,configured\nmodel_tot,slow_hot,1.2,%,configured\n")
+    table = results.rows(specs, values, set(), schematic, model)
+    assert ("| enc | at most 180 e- rms | 110 / 130 (slow_hot) | 118 / 146 (slow_hot) | "
+            "120 / 150 (slow_hot) | met |") in table
+    assert "| model_tot | at most 10 % | 0.4 / 1.2 (slow_hot) |  |  | met |" in table
+
+
+def test_results_read_the_model_logs_and_refuse_garbage(tmp_path):
+    for corner, value in (("tt", "110"), ("slow_hot", "130")):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text(f"model: progress\nenc_model_e = {value}\n")
+    assert results.model_values(tmp_path) == {"enc_model_e": [("slow_hot", 130.0), ("tt", 110.0)]}
+    (tmp_path / "tt" / "command.log").write_text("enc_model_e = lots\n")
+    with pytest.raises(results.ResultsError):
+        results.model_values(tmp_path)
+    with pytest.raises(results.ResultsError):
+        results.model_values(tmp_path / "absent")
 
 
 def test_results_mark_a_missed_row(tmp_path):
     table = results.rows([{"name": "enc", "max": 130, "unit": "e- rms"}], _values(tmp_path, VALUES), set())
-    assert "150 (slow_hot) | missed, configured |" in table
+    assert "150 (slow_hot) | missed |" in table
 
 
 @pytest.mark.parametrize("text", ["", "row,where\n", VALUES.replace("150.0", "n/a")])
@@ -130,7 +154,7 @@ def test_results_refuse_a_missing_file(tmp_path):
 def test_results_call_a_row_without_limit_reported(tmp_path):
     text = "row,where,value,unit,netlist\nspread,\"tt, sigma of 30 samples\",440.0,e- rms,schematic\n"
     table = results.rows([{"name": "spread", "stretch": True, "unit": "e- rms"}], _values(tmp_path, text), set())
-    assert "| spread | reported e- rms | 440 | 440 (tt, sigma of 30 samples) | reported, schematic |" in table
+    assert "| spread | reported e- rms |  | 440 / 440 (tt, sigma of 30 samples) |  | reported |" in table
 
 
 # a record names a row that a run left without figures, and counts it missed
