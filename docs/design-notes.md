@@ -697,3 +697,48 @@ inside a block. Fix: the CSA brings the output plate of Cf (FB) and the
 cascode gate (CG, fed from BO) out as ports, which the channel ties together;
 the stability bench opens the loops there, and the Krummenacher loop between
 the CSA output and the Krummenacher input.
+
+## Model and the drawn channel
+
+**The model's gain from a small pulse overshot large ones.** The first fit
+took the return as an instant Ir tanh(V/a) and read the gain from the 1000 e-
+calibration pulse; to explain that pulse's peak it put 25 % of the charge
+back during the rise and came out at 29.4 uV/e-. At 10000 e- the model then
+peaked at 260 mV against the transistors' 212 mV and fell at 1.69 against
+1.14 mV/ns; the two errors cancelled in time over threshold (3.2 % at tt,
+commit 6365197's model bench on the extracted blocks). The return current of
+the Krummenacher block run rises with a lag of about 14 ns after a step of
+OUT (the followers and the pair's tail node at tens of nA). Fix: the model
+carries that lag, fitted from the same block run as the charge the return
+falls short by over 400 ns. The gain came to 24.6 uV/e-, the 10000 e- peak to
+237 mV, and the error to 0.4 to 1.0 % over the four corners (model bench on
+the drawn channel, commit 28f8c03). The transistors' peak per electron still
+falls from 22 uV/e- at 1000 e- to 20 uV/e- at 10000 e-, which the model does
+not carry.
+
+**The noise fit put no parallel noise in.** A least-squares fit of the input
+current noise to 1, w^2 and w^2/f, weighted by the inverse of each point,
+came out with zero parallel density: the columns differ by twenty decades and
+the solver dropped the constant one as numerically null. Fix: columns scaled
+to unit norm before the solve, the fit band held above ten times the
+compensation's high-pass corner and under 300 MHz, and a non-negative fit by
+trying each subset of the terms. The fit then recovers the transistors'
+integrated output noise within 1 % through their own transimpedance, and the
+model's ENC is 7 to 9 % under the transistors' through its own response
+(model bench on the drawn channel, commit 28f8c03).
+
+**Mb carries more than half the tail.** At balance the return pair's Mb
+carried 16.1 nA and Ma 9.8 nA of a 25.9 nA tail at tt, though their gates
+differ by 4 mV: Mb's drain sits at VDD and Ma's at F, about 0.5 V lower, and
+at L = 1 um the channel-length modulation of that difference outweighs the
+offset. The return is therefore Ik - Ib_ref, 9.7 nA, not Ik/2. It is kept:
+the time over threshold it gives (208 ns at 10000 e-) sits well inside the
+counter's range, and the model bench holds the return to Ik - Ib_ref at
+every corner (row dr1_return_current).
+
+**A nodeset on a missing node with an expression is a syntax error.** The
+drawn channel's flat extraction names its inner nets xkrum_kf where the
+schematic has xkrum.kf, and opcheck.spice starts both. ngspice ignores a
+missing node's nodeset with a warning, except when its value is an
+expression such as {vdd-0.1}: then the whole line is a syntax error and the
+deck does not run. Fix: those starts are plain numbers.
