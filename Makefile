@@ -27,11 +27,13 @@ layout:
 	  $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; \
 	done
 
-# extraction of the drawn blocks, then hit and noise at tt on the extracted core
+# extraction of the drawn blocks and the channel, the wiring between blocks,
+# then hit and noise at tt on the extracted channel
 extract: layout
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) channel; do \
 	  $(SIGNOFF) extract signoff/$$cell.toml || exit 1; \
 	done
+	$(PYTHON) -m albpixelfront.wiring
 	$(SIGNOFF) sim $(CONFIG) hit noise --corner tt --samples 0
 
 # small pictures of the drawn blocks in docs/

@@ -222,6 +222,17 @@ def fall_return(wave, gain):
     return -slope / gain * model.Q_E
 
 
+def undershoot(wave, vdd):
+    """Deepest dip of the amplifier output under its baseline after OUT falls, in V."""
+    time, csa, out = wave[:, 0], wave[:, 1], wave[:, 3]
+    base = float(np.mean(csa[time < HIT_TINJ - 1e-9]))
+    falls = np.nonzero((out[:-1] > vdd / 2) & (out[1:] <= vdd / 2))[0]
+    if falls.size == 0:
+        raise BenchError("OUT never falls in the hit")
+    after = time > time[falls[-1]]
+    return max(0.0, base - float(np.min(csa[after])))
+
+
 def run(args):
     header, header_text = _read(_env("SIGNOFF_HEADER"), "header")
     netlist, _ = _read(_env("SIGNOFF_NETLIST"), "netlist")
@@ -295,7 +306,9 @@ def run(args):
     if hit_ok != 1:
         raise BenchError("the transistors' hit failed its checks: no pulse at OUT, or OUT stuck")
     tot_transistors = need(hit, ["tot_ns"], "model_hit.sp")[0] * 1e-9
-    return_fit = fall_return(runner.table("model_hit_wave.txt", 4), gain)
+    wave = runner.table("model_hit_wave.txt", 4)
+    return_fit = fall_return(wave, gain)
+    dip = undershoot(wave, vdd)
 
     # model figures
     tot_model = model.time_over_threshold(parameters, CHECK_E, 10e-9)
@@ -324,6 +337,7 @@ def run(args):
         "threshold_e": model.threshold(parameters, 10e-9),
         "enc_model_e": model.noise(parameters, 10e-9),
         "enc_transistor_e": enc_transistors,
+        "undershoot_e": dip / gain_meas,
         "fire_delay_ns": values["fire4_ns"],
         "release_delay_ns": values["release2_ns"],
     }

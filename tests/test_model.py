@@ -181,3 +181,15 @@ def test_fall_return_from_a_linear_fall():
                  0.6 + np.maximum(0.2 - slope * (time - model_bench.HIT_TINJ), 0))
     wave = np.column_stack([time, v, time, v])
     assert model_bench.fall_return(wave, gain) == pytest.approx(current, rel=1e-3)
+
+
+def test_undershoot_after_out_falls():
+    time = np.arange(0, 800e-9, 0.2e-9)
+    csa = np.full(time.size, 0.6)
+    csa[(time > 300e-9) & (time < 400e-9)] = 0.59
+    csa[(time > 150e-9) & (time < 250e-9)] = 0.55     # before OUT falls: not counted
+    out = np.where((time > 110e-9) & (time < 280e-9), 1.2, 0.0)
+    wave = np.column_stack([time, csa, time, out])
+    assert model_bench.undershoot(wave, 1.2) == pytest.approx(0.01, abs=1e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.undershoot(np.column_stack([time, csa, time, np.zeros(time.size)]), 1.2)
