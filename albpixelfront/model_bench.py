@@ -13,7 +13,7 @@ import numpy as np
 
 from . import measure, model
 from .session import SessionError, osdi_files
-from .trim import spice_number
+from .trim import drawn_channel, flat_nodes, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -67,6 +67,7 @@ class Runner:
         # the netlist brings the blocks, and the drawn channel once it is a cell
         self.channel = "" if re.search(r"(?im)^\.subckt\s+channel\s", netlist_text) \
             else self._circuit_lines(channel)
+        self.flat = drawn_channel(netlist_text)
         lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
         lines += [f"osdi {path}" for path in osdi_files()]
         (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -99,6 +100,8 @@ class Runner:
             body, count = re.subn(rf"(?m)^set {variable} = .*$", f"set {variable} = {value}", body)
             if count != 1:
                 raise BenchError(f"{deck} has no line 'set {variable} = ...'")
+        if self.flat:
+            body = flat_nodes(body)
         deck_text = "\n".join([title, f".include {self.header}", f".include {self.netlist}",
                                self.channel if uses_channel else "", body, ".end", ""])
         path = self.folder / f"{name}.sp"

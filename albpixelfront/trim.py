@@ -123,6 +123,21 @@ def typical_header(text):
     return plain
 
 
+def drawn_channel(netlist_text):
+    """True if the netlist holds the channel as a flat extraction, with no
+    instance of its blocks inside."""
+    match = re.search(r"(?ims)^\.subckt\s+channel\s.*?^\.ends", netlist_text)
+    return bool(match) and not re.search(r"(?im)^x\S*\s.*\s(csa|krum|disc|tdac|bias)\s*$", match.group(0))
+
+
+def flat_nodes(text):
+    """Inner nets of the drawn channel by its flat extraction's names:
+    xch.xkrum.kf of the schematic is xch.xkrum_kf there, as signoff renames
+    them in the decks that it runs itself."""
+    return re.sub(r"(?i)(?<![\w.])(xch\.)((?:x[\w\[\]]*\.)+)",
+                  lambda match: match[1] + match[2].replace(".", "_"), text)
+
+
 def code_bits(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(3, -1, -1)}
 
@@ -523,10 +538,11 @@ def run(args):
     header, header_text = _read(_env("SIGNOFF_HEADER"), "header")
     netlist, netlist_text = _read(_env("SIGNOFF_NETLIST"), "netlist")
     _, channel_text = _read(args.channel, "channel")
+    _, bench_text = _read(args.bench, "bench")
     # the drawn channel, once a cell, comes with the netlist
     if re.search(r"(?im)^\.subckt\s+channel\s", netlist_text):
         channel_text = ""
-    _, bench_text = _read(args.bench, "bench")
+    flat = drawn_channel(netlist_text)
     folder = Path(_env("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -540,6 +556,8 @@ def run(args):
         raise TrimError("no supply: set SIGNOFF_VDD or .param vdd in the header")
 
     bench_text = inline_includes(bench_text, Path(args.bench).resolve().parent)
+    if flat:
+        bench_text = flat_nodes(bench_text)
     params = deck_params(bench_text)
     tstop = params.get("tstop")
     if tstop is None:

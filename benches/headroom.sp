@@ -8,12 +8,6 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 .param vdd=1.2
 .options reltol=1e-4 method=gear
 
-* the schematic's names of the inner nets for the operating-point check
-.control
-set kf_node = xch.xkrum.kf
-set fa_node = xch.xkrum.fa
-set fb_node = xch.xkrum.fb
-.endc
 .include opcheck.spice
 
 .control

@@ -9,33 +9,22 @@
 * Without a start for the discriminator, the first point of a VTHR sweep near
 * the trip, or of a hit, took up to 1500 Newton iterations or gmin stepping;
 * with its idle state (OUT low) it takes about 25.
-* The drawn channel's flat extraction names its inner nets xkrum_kf and so
-* on, the schematic xkrum.kf: each start is given under both names, and
-* ngspice ignores the one that the netlist lacks with a warning. Such a start
-* must be a number: an expression on a missing node is a syntax error.
-.nodeset v(in)=0.45 v(xch.xkrum_kf)=0.6 v(xch.xkrum_kg)=0.6 v(xch.xkrum_f)=0.75 v(xch.xkrum.kf)=0.6 v(xch.xkrum.kg)=0.6 v(xch.xkrum.f)=0.75
-.nodeset v(xch.csaout)=0.6 v(xch.ta)={vdd-0.45} v(xch.tb)={vdd-0.55} v(xch.xdisc_tail)=0.3 v(xch.xdisc.tail)=0.3
-.nodeset v(out)=0 v(xch.xdisc_y)=1.1 v(xch.xdisc_w)=0 v(xch.xdisc_z)=1.2 v(xch.xdisc.y)=1.1 v(xch.xdisc.w)=0 v(xch.xdisc.z)=1.2
+.nodeset v(in)=0.45 v(xch.csaout)=0.6 v(xch.xkrum.kf)=0.6 v(xch.xkrum.kg)=0.6 v(xch.xkrum.f)=0.75
+.nodeset v(xch.xdisc.tail)=0.3 v(xch.ta)={vdd-0.45} v(xch.tb)={vdd-0.55}
+.nodeset v(xch.xdisc.y)={vdd-0.1} v(xch.xdisc.w)=0 v(xch.xdisc.z)={vdd} v(out)=0
 .control
-* inner nets by the drawn channel's names, unless the bench gave the schematic's
-if $?kf_node eq 0
-  set kf_node = xch.xkrum_kf
-  set fa_node = xch.xkrum_fa
-  set fb_node = xch.xkrum_fb
-end
-
 op
 let base_op = v(xch.csaout)
 * integrating pair balanced: its gates within 20 mV, a few sigma of offset
-let pair_mv = abs(v($fa_node) - v($fb_node))*1e3
+let pair_mv = abs(v(xch.xkrum.fa) - v(xch.xkrum.fb))*1e3
 let half = v(vdd)/2
 
 * settling from the operating point
-save v(xch.csaout) v($kf_node) v(out) v(vdd) i(vdd)
+save v(xch.csaout) v(xch.xkrum.kf) v(out) v(vdd) i(vdd)
 tran 10n 3u
 meas tran base_settled avg v(xch.csaout) from=2u to=3u
-meas tran kf_a find v($kf_node) at=1u
-meas tran kf_b find v($kf_node) at=3u
+meas tran kf_a find v(xch.xkrum.kf) at=1u
+meas tran kf_b find v(xch.xkrum.kf) at=3u
 meas tran out_idle max v(out) from=1u to=3u
 let base_drift_mv = abs(base_settled - op1.base_op)*1e3
 let kf_drift_mv_per_us = abs(kf_b - kf_a)/2*1e3

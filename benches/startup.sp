@@ -14,10 +14,10 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 * 10 us ramp from all nodes at zero
 alterparam ramp0 = 0
 reset
-save v(xch.csaout) v($kf_node) v(vdd)
+save v(xch.csaout) v(xch.xkrum.kf) v(vdd)
 tran 20n 400u 0 100n uic
 let err_csa = abs(v(xch.csaout) - op1.base_op)
-let err_kf = abs(v($kf_node) - tran1.kf_b)
+let err_kf = abs(v(xch.xkrum.kf) - tran1.kf_b)
 let err_mv = (err_csa + err_kf + abs(err_csa - err_kf))/2*1e3
 meas tran err_end find err_mv at=399u
 meas tran err_peak max err_mv from=0 to=399u

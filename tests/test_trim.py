@@ -280,3 +280,14 @@ def test_trim_missing_environment_fails():
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert "SIGNOFF_HEADER is not set" in done.stderr
+
+
+def test_drawn_channel_names_its_inner_nets_flat():
+    flat = ".subckt channel IN OUT\nX0 VDD xkrum_kf OUT VDD sg13_lv_pmos w=1u l=1u\n.ends\n"
+    schematic = ".subckt channel IN OUT\nxkrum IN csaout VREF VDD VSS vbnk OUT krum\n.ends\n"
+    assert trim.drawn_channel(flat)
+    assert not trim.drawn_channel(schematic)
+    assert not trim.drawn_channel(".subckt csa IN OUT\n.ends\n")
+    text = ".nodeset v(xch.xkrum.kf)=0.6 v(xch.csaout)=0.6\nlet a = v(xch.xdisc.tail) - v(xkrum.kf)"
+    assert trim.flat_nodes(text) == (".nodeset v(xch.xkrum_kf)=0.6 v(xch.csaout)=0.6\n"
+                                     "let a = v(xch.xdisc_tail) - v(xkrum.kf)")
