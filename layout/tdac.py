@@ -54,13 +54,14 @@ inverter_n = pcell("nmos", w="0.15u", l="0.13u", ng=1)
 
 # set the vertical levels
 UNIT_TOP = UNIT_L + 0.68                    # active of a unit spans 0 to UNIT_TOP
-# Tracks and buses sit 1 um apart: their coupling loads TA and TB through
+# The static tracks sit 0.5 um apart; the buses keep 1 um from the last
+# track and from each other, since their coupling loads TA and TB through
 # the switches. The LSB needs no track.
-TRACKS = {"n3": -0.45, "n2": -1.45, "n1": -2.45, "VBPD": -3.45}
-JOG = -4.0
-TA_BUS = -4.6
-TB_BUS = -5.6
-Y_SWITCH = -6.25
+TRACKS = {"n3": -0.45, "n2": -0.95, "n1": -1.45, "VBPD": -1.95}
+JOG = -2.5
+TA_BUS = -3.1
+TB_BUS = -4.1
+Y_SWITCH = -4.75
 Y_P = Y_SWITCH - 1.2
 Y_N = Y_P - 1.0
 Y_TAP = Y_N - 0.8
