@@ -15,30 +15,49 @@ block = Block("channel")
 PIN_LAYERS = {(8, 2): "m1", (10, 2): "m2", (30, 2): "m3", (50, 2): "m4", (67, 2): "m5"}
 
 # ---------------------------------------------------------------- floorplan
-# The CSA and the Krummenacher cell side by side with IN between them, the
-# bias block over both, the discriminator over the DAC on the right.
-GAP = 1.0
-PLACES = {
-    "csa": (0.0, 0.0),
-    "krum": (12.32 + GAP, 0.0),
-    "tdac": (12.32 + GAP + 22.8 + GAP, 0.0),
-    "disc": (12.32 + GAP + 22.8 + GAP, 21.61 + GAP),
-    "bias": (0.0, 25.555 + GAP),
-}
+# The DAC at the left with the discriminator turned on its side over it, the
+# CSA next, with its output and IN facing the Krummenacher cell on the
+# right; the bias block over the CSA and the Krummenacher cell, reaching
+# left beside the discriminator. csaout runs from the CSA to the
+# discriminator over the CSA, ta and tb straight down to the DAC.
+WIDTH = 55.0
+GAP = 0.5
+GAP_PLATES = 0.8      # the CSA's and the Krummenacher cell's top plates 1.64 um apart
+GAP_WELLS = 0.62      # the DAC's and the discriminator's wells apart, not merged
 
 
-def place(name, x, y):
-    """Read build/gds/NAME.gds, put its lower-left corner at (x, y); its pins in channel coordinates."""
+def read(name):
+    """build/gds/NAME.gds as a layout, and its size."""
     path = f"build/gds/{name}.gds"
     if not os.path.exists(path):
         raise SystemExit(f"channel: {path} is missing; draw the blocks first (make layout)")
     source = pya.Layout()
     source.read(path)
+    return source
+
+
+SOURCES = {name: read(name) for name in ("bias", "csa", "krum", "disc", "tdac")}
+SIZE = {name: (source.top_cell().dbbox().width(), source.top_cell().dbbox().height())
+        for name, source in SOURCES.items()}
+x_csa = WIDTH - SIZE["krum"][0] - GAP_PLATES - SIZE["csa"][0]
+PLACES = {
+    "tdac": (0.0, 0.0, False),
+    "disc": (0.0, SIZE["tdac"][1] + GAP_WELLS, True),
+    "csa": (x_csa, 0.0, False),
+    "krum": (WIDTH - SIZE["krum"][0], 0.0, False),
+    "bias": (WIDTH - SIZE["bias"][0], max(SIZE["csa"][1], SIZE["krum"][1]) + GAP, False),
+}
+
+
+def place(name, x, y, turned):
+    """Put NAME's lower-left corner at (x, y), turned a quarter left if asked; its pins in channel coordinates."""
+    source = SOURCES[name]
     source_top = source.top_cell()
     cell = ly.create_cell(name)
     cell.copy_tree(source_top)
-    extent = cell.dbbox()
-    trans = pya.DTrans(pya.DVector(x - extent.left, y - extent.bottom))
+    rotation = pya.DTrans(pya.DTrans.R90) if turned else pya.DTrans()
+    extent = cell.dbbox().transformed(rotation)
+    trans = pya.DTrans(pya.DVector(x - extent.left, y - extent.bottom)) * rotation
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     pins = {}
     for index in source.layer_indexes():
@@ -50,7 +69,8 @@ def place(name, x, y):
             if shape.is_text():
                 point = trans * (pya.DPoint() + shape.text.trans.disp.to_dtype(source.dbu))
                 pins[shape.text.string] = (metal, round(point.x, 3), round(point.y, 3))
-    print(f"place {name} at ({x:.2f}, {y:.2f}): {extent.width():.2f} x {extent.height():.2f} um")
+    print(f"place {name} at ({x:.2f}, {y:.2f}){' turned' if turned else ''}: "
+          f"{extent.width():.2f} x {extent.height():.2f} um")
     return pins
 
 
@@ -81,7 +101,8 @@ NETS = [
 WIDTH = {"VSS": 0.5, "VDD": 0.5}
 
 extent = top.dbbox()
-router = Router(block, pya.DBox(extent.left - 1, extent.bottom - 1, extent.right + 1, extent.top + 1))
+# keep every wire inside the blocks' outline
+router = Router(block, extent)
 only = os.environ.get("NETS")
 # Keep every later wire 0.5 um clear of IN on every layer: no other net runs
 # beside, over or under the bump wire.

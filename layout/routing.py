@@ -211,7 +211,9 @@ class Router:
                     walked += 1
                 back = before
             for other in (level - 1, level + 1):
+                # a wire wider than the via pads needs its own clearance at the via too
                 if other in allowed and via_free[name][ix, iy] and via_free[METALS[other]][ix, iy] \
+                        and free[name][ix, iy] and free[METALS[other]][ix, iy] \
                         and cut_free[min(level, other)][ix, iy] and min(level, other) not in recent:
                     moves.append(((other, ix, iy), VIA_COST, -1))
             for new, price, axis in moves:
@@ -232,6 +234,9 @@ class Router:
                 groups.append([node])
         for number, group in enumerate(groups):
             half = width / 2 if len(group) > 1 else VIA_HALF
+            # a one-step run between two layer changes: pad-wide, for the metal's minimum area
+            if len(group) == 2 and 0 < number < len(groups) - 1:
+                half = max(half, VIA_HALF)
             start = group[0]
             for k in range(1, len(group)):
                 if k + 1 < len(group) and not self.straight(start, group[k], group[k + 1]):
