@@ -15,15 +15,14 @@ block = Block("channel")
 PIN_LAYERS = {(8, 2): "m1", (10, 2): "m2", (30, 2): "m3", (50, 2): "m4", (67, 2): "m5"}
 
 # ---------------------------------------------------------------- floorplan
-# The DAC at the left with the discriminator turned on its side over it, the
-# CSA next, with its output and IN facing the Krummenacher cell on the
+# The DAC at the left, upside down so that its TA and TB buses face the
+# discriminator, turned on its side over it with its input towards the CSA;
+# the CSA next, with its output and IN facing the Krummenacher cell on the
 # right; the bias block over the CSA and the Krummenacher cell, reaching
-# left beside the discriminator. csaout runs from the CSA to the
-# discriminator over the CSA, ta and tb straight down to the DAC.
+# left beside the discriminator.
 WIDTH = 55.0
 GAP = 0.5
 GAP_PLATES = 0.8      # the CSA's and the Krummenacher cell's top plates 1.64 um apart
-GAP_WELLS = 0.62      # the DAC's and the discriminator's wells apart, not merged
 
 
 def read(name):
@@ -40,22 +39,23 @@ SOURCES = {name: read(name) for name in ("bias", "csa", "krum", "disc", "tdac")}
 SIZE = {name: (source.top_cell().dbbox().width(), source.top_cell().dbbox().height())
         for name, source in SOURCES.items()}
 x_csa = WIDTH - SIZE["krum"][0] - GAP_PLATES - SIZE["csa"][0]
+UPRIGHT, UPSIDE_DOWN, TURNED = pya.DTrans.R0, pya.DTrans.M0, pya.DTrans.R270
 PLACES = {
-    "tdac": (0.0, 0.0, False),
-    "disc": (0.0, SIZE["tdac"][1] + GAP_WELLS, True),
-    "csa": (x_csa, 0.0, False),
-    "krum": (WIDTH - SIZE["krum"][0], 0.0, False),
-    "bias": (WIDTH - SIZE["bias"][0], max(SIZE["csa"][1], SIZE["krum"][1]) + GAP, False),
+    "tdac": (0.0, 0.0, UPSIDE_DOWN),
+    "disc": (0.0, SIZE["tdac"][1] + GAP, TURNED),
+    "csa": (x_csa, 0.0, UPRIGHT),
+    "krum": (WIDTH - SIZE["krum"][0], 0.0, UPRIGHT),
+    "bias": (WIDTH - SIZE["bias"][0], max(SIZE["csa"][1], SIZE["krum"][1]) + GAP, UPRIGHT),
 }
 
 
-def place(name, x, y, turned):
-    """Put NAME's lower-left corner at (x, y), turned a quarter left if asked; its pins in channel coordinates."""
+def place(name, x, y, orientation):
+    """Put NAME, turned or mirrored as asked, with its lower-left corner at (x, y); its pins in channel coordinates."""
     source = SOURCES[name]
     source_top = source.top_cell()
     cell = ly.create_cell(name)
     cell.copy_tree(source_top)
-    rotation = pya.DTrans(pya.DTrans.R90) if turned else pya.DTrans()
+    rotation = pya.DTrans(orientation)
     extent = cell.dbbox().transformed(rotation)
     trans = pya.DTrans(pya.DVector(x - extent.left, y - extent.bottom)) * rotation
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
@@ -69,7 +69,7 @@ def place(name, x, y, turned):
             if shape.is_text():
                 point = trans * (pya.DPoint() + shape.text.trans.disp.to_dtype(source.dbu))
                 pins[shape.text.string] = (metal, round(point.x, 3), round(point.y, 3))
-    print(f"place {name} at ({x:.2f}, {y:.2f}){' turned' if turned else ''}: "
+    print(f"place {name} at ({x:.2f}, {y:.2f}) {rotation}: "
           f"{extent.width():.2f} x {extent.height():.2f} um")
     return pins
 

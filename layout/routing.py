@@ -69,7 +69,6 @@ class Router:
 
     def route(self, net, pins, width=0.3, layers=("m1", "m2", "m3", "m4"), keep_out=None):
         """Join the pins of a net: each pin is (layer, x, y) on a drawn shape of the net."""
-        print(f"route {net}: {len(pins)} pins, width {width}")
         half = width / 2
         own = {name: pya.Region() for name in METALS}
         shapes = {name: self.layer_region(name) for name in METALS}
@@ -114,6 +113,9 @@ class Router:
             # draw at once, so that the next path's cuts keep their spacing to these
             self.draw(net, path, width)
             cut_free = [~self.raster(self.layer_region(cut), CUT_CLEAR) for cut in CUTS]
+        length = sum(GRID for path in paths for a, b in zip(path, path[1:]) if a[0] == b[0])
+        layers = sorted({node[0] for path in paths for node in path}, key=METALS.index)
+        print(f"route {net}: {len(pins)} pins, width {width}, {length:.1f} um of wire on {' '.join(layers)}")
         return paths
 
     def close_notches(self, nets):
@@ -211,9 +213,7 @@ class Router:
                     walked += 1
                 back = before
             for other in (level - 1, level + 1):
-                # a wire wider than the via pads needs its own clearance at the via too
                 if other in allowed and via_free[name][ix, iy] and via_free[METALS[other]][ix, iy] \
-                        and free[name][ix, iy] and free[METALS[other]][ix, iy] \
                         and cut_free[min(level, other)][ix, iy] and min(level, other) not in recent:
                     moves.append(((other, ix, iy), VIA_COST, -1))
             for new, price, axis in moves:
@@ -233,17 +233,31 @@ class Router:
             else:
                 groups.append([node])
         for number, group in enumerate(groups):
+            into, out = number > 0, number + 1 < len(groups)
             half = width / 2 if len(group) > 1 else VIA_HALF
-            # a one-step run between two layer changes: pad-wide, for the metal's minimum area
-            if len(group) == 2 and 0 < number < len(groups) - 1:
-                half = max(half, VIA_HALF)
-            start = group[0]
-            for k in range(1, len(group)):
-                if k + 1 < len(group) and not self.straight(start, group[k], group[k + 1]):
-                    self.segment(net, start, group[k], half)
-                    start = group[k]
-            self.segment(net, start, group[-1], half)
-            if number + 1 < len(groups):
+            low, high = 0, len(group) - 1
+            if half > VIA_HALF:
+                # A wire wider than the pads narrows to pad width over its step
+                # into and out of a layer change: the search cleared via points
+                # for a pad only.
+                if into:
+                    self.segment(net, group[0], group[1], VIA_HALF)
+                    low = 1
+                if out:
+                    self.segment(net, group[-2], group[-1], VIA_HALF)
+                    high = len(group) - 2
+            elif len(group) == 2 and into and out:
+                # a one-step run between two layer changes: pad-wide, for the metal's minimum area
+                half = VIA_HALF
+            run = group[low:high + 1]
+            if run:
+                start = run[0]
+                for k in range(1, len(run)):
+                    if k + 1 < len(run) and not self.straight(start, run[k], run[k + 1]):
+                        self.segment(net, start, run[k], half)
+                        start = run[k]
+                self.segment(net, start, run[-1], half)
+            if out:
                 x, y = self.point(group[-1][1], group[-1][2])
                 lower, upper = sorted((group[-1][0], groups[number + 1][0][0]), key=METALS.index)
                 self.block.via(x, y, lower, upper)
