@@ -20,7 +20,7 @@ PIN_LAYERS = {(8, 2): "m1", (10, 2): "m2", (30, 2): "m3", (50, 2): "m4", (67, 2)
 # the CSA next, with its output and IN facing the Krummenacher cell on the
 # right; the bias block over the CSA and the Krummenacher cell, reaching
 # left beside the discriminator.
-WIDTH = 55.0
+CHANNEL_WIDTH = 55.0
 GAP = 0.5
 GAP_PLATES = 0.8      # the CSA's and the Krummenacher cell's top plates 1.64 um apart
 
@@ -38,14 +38,14 @@ def read(name):
 SOURCES = {name: read(name) for name in ("bias", "csa", "krum", "disc", "tdac")}
 SIZE = {name: (source.top_cell().dbbox().width(), source.top_cell().dbbox().height())
         for name, source in SOURCES.items()}
-x_csa = WIDTH - SIZE["krum"][0] - GAP_PLATES - SIZE["csa"][0]
+x_csa = CHANNEL_WIDTH - SIZE["krum"][0] - GAP_PLATES - SIZE["csa"][0]
 UPRIGHT, UPSIDE_DOWN, TURNED = pya.DTrans.R0, pya.DTrans.M0, pya.DTrans.R270
 PLACES = {
     "tdac": (0.0, 0.0, UPSIDE_DOWN),
     "disc": (0.0, SIZE["tdac"][1] + GAP, TURNED),
     "csa": (x_csa, 0.0, UPRIGHT),
-    "krum": (WIDTH - SIZE["krum"][0], 0.0, UPRIGHT),
-    "bias": (WIDTH - SIZE["bias"][0], max(SIZE["csa"][1], SIZE["krum"][1]) + GAP, UPRIGHT),
+    "krum": (CHANNEL_WIDTH - SIZE["krum"][0], 0.0, UPRIGHT),
+    "bias": (CHANNEL_WIDTH - SIZE["bias"][0], max(SIZE["csa"][1], SIZE["krum"][1]) + GAP, UPRIGHT),
 }
 
 
@@ -77,14 +77,13 @@ def place(name, x, y, orientation):
 pins = {name: place(name, *where) for name, where in PLACES.items()}
 
 # ---------------------------------------------------------------- nets
-# Every net of spice/channel.spice between blocks, the bump net first.
+# Every net of spice/channel.spice between blocks: IN drawn first, the rest routed.
 # CSA's FB is its feedback plate on Metal5: bring it down to Metal4.
 fb_metal, fb_x, fb_y = pins["csa"]["FB"]
 via(fb_x, fb_y, "m4", "m5")
 pins["csa"]["FB"] = ("m4", fb_x, fb_y)
 
 NETS = [
-    ("IN", [("csa", "IN"), ("krum", "IN")]),
     ("csaout", [("csa", "OUT"), ("csa", "FB"), ("krum", "OUT"), ("disc", "INP")]),
     ("bo", [("csa", "BO"), ("csa", "CG")]),
     ("ta", [("disc", "TA"), ("tdac", "TA")]),
@@ -103,24 +102,71 @@ WIDTH = {"VSS": 0.5, "VDD": 0.5}
 extent = top.dbbox()
 # keep every wire inside the blocks' outline
 router = Router(block, extent)
+
+# ---------------------------------------------------------------- IN
+# The bump net runs on Metal3 straight across from the CSA's input tower to
+# the Krummenacher cell's diode stripe, level with the tower. Grounded metal
+# lines it: Metal3 lines beside it, a Metal2 sheet under it, and a Metal4
+# sheet over it, which also keeps it from Cf's output plate overhead. The
+# shields reach ground through the CSA's substrate-tap strip.
+in_metal, x_in, y_in = pins["csa"]["IN"]
+strip_metal, x_bump, y_bump = pins["krum"]["IN"]
+bump_stripe = router.layer_region("m1").interacting(
+    pya.Region(pya.DBox(x_bump - 0.01, y_bump - 0.01, x_bump + 0.01, y_bump + 0.01).to_itype(ly.dbu)))
+if bump_stripe.is_empty() or not bump_stripe.bbox().to_dtype(ly.dbu).contains(pya.DPoint(x_bump, y_in)):
+    raise SystemExit(f"channel: the Krummenacher cell's IN stripe does not reach y = {y_in}")
+via(x_bump, y_in, "m1", "m3")
+hline("m3", x_in - 0.15, x_bump + 0.15, y_in)
+router.note("IN", "m3", x_in - 0.15, y_in - 0.15, x_bump + 0.15, y_in + 0.15)
+for name, half in (("m1", 0.15), ("m2", 0.19)):
+    router.note("IN", name, x_bump - half, y_in - half, x_bump + half, y_in + half)
+router.note("IN", "m2", x_in - 0.19, y_in - 0.19, x_in + 0.19, y_in + 0.19)
+router.note("IN", "m4", x_in - 0.19, y_in - 0.19, x_in + 0.19, y_in + 0.19)
+print(f"route IN: drawn, {x_bump - x_in:.1f} um of wire on m3 between grounded m2, m3 and m4")
+
+SIDE = 0.54                          # shield line centres from the wire's: 0.24 um apart
+shield_left = x_in + 0.19 + 0.25     # clear of the tower's pads
+shield_right = x_bump - 0.4          # clear of the stripe's via pads
+x_n1 = max(b.right for b in (polygon.bbox().to_dtype(ly.dbu) for polygon in router.layer_region("m2").each())
+           if b.left < shield_left + 1.5 and b.right > shield_left and b.bottom < y_in < b.top
+           and not b.contains(pya.DPoint(x_in, y_in)))
+sheet_left = x_n1 + 0.26             # the Metal2 sheet clear of the CSA's n1 track
+for offset in (-SIDE, SIDE):
+    hline("m3", shield_left, shield_right, y_in + offset)
+sheet_right = shield_right - 0.15     # the Metal4 sheet clear of the Ckg tower's pad
+box("m4", shield_left, y_in - SIDE - 0.15, sheet_right, y_in + SIDE + 0.15)
+box("m2", sheet_left, y_in - SIDE - 0.15, shield_right - 0.05, y_in + SIDE + 0.15)
+# vias between the layers about every micrometre, on the 5 nm grid
+first, last = shield_left + 0.15, sheet_right - 0.15
+steps = max(1, int((last - first) // 1.0))
+for k in range(steps + 1):
+    x = round((first + k * (last - first) / steps) / 0.005) * 0.005
+    for offset in (-SIDE, SIDE):
+        y = round((y_in + offset) / 0.005) * 0.005
+        block.box("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if sheet_left + 0.15 < x:
+            block.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+# down to the CSA's tap strip, which carries VSS
+tap_metal, x_tap, y_tap = pins["csa"]["VSS"]
+for offset in (-SIDE, SIDE):
+    via(x_tap, y_in + offset, "m1", "m2")
+
 only = os.environ.get("NETS")
 # Keep every later wire 0.5 um clear of IN on every layer: no other net runs
 # beside, over or under the bump wire.
-keep_out = None
+bump = pya.Region()
+for name in router.owner:
+    for owner, region in router.owner[name]:
+        if owner == "IN":
+            bump += region
+bump = bump.sized(int(0.5 / ly.dbu))
+keep_out = {name: bump for name in router.owner}
 for net, ends in NETS:
     if only and net not in only.split(","):
         continue
     router.route(net, [pins[cell][name] for cell, name in ends], width=WIDTH.get(net, 0.3),
                  keep_out=keep_out)
-    if net == "IN":
-        bump = pya.Region()
-        for name in router.owner:
-            for owner, region in router.owner[name]:
-                if owner == "IN":
-                    bump += region
-        bump = bump.sized(int(0.5 / ly.dbu))
-        keep_out = {name: bump for name in router.owner}
-router.close_notches([net for net, ends in NETS])
+router.close_notches(["IN"] + [net for net, ends in NETS])
 
 # ---------------------------------------------------------------- ports
 # Label each port of the channel on its block pin's metal, in the top cell.
