@@ -22,6 +22,7 @@ PIN_LAYERS = {(8, 2): "m1", (10, 2): "m2", (30, 2): "m3", (50, 2): "m4", (67, 2)
 # left beside the discriminator.
 CHANNEL_WIDTH = 55.0
 GAP = 0.5
+GAP_STACK = 0.3       # between blocks stacked up, tap to tap
 GAP_PLATES = 0.8      # the CSA's and the Krummenacher cell's top plates 1.64 um apart
 
 
@@ -38,14 +39,33 @@ def read(name):
 SOURCES = {name: read(name) for name in ("bias", "csa", "krum", "disc", "tdac")}
 SIZE = {name: (source.top_cell().dbbox().width(), source.top_cell().dbbox().height())
         for name, source in SOURCES.items()}
+PLATE_LAYERS = {(67, 0), (36, 0), (126, 0), (125, 0), (129, 0)}    # Metal5, MIM, TopMetal1 and their vias
+
+
+def below_plates(name):
+    """Height of NAME's shapes under its capacitor plates: what the block above must clear."""
+    source = SOURCES[name]
+    source_top = source.top_cell()
+    height = 0.0
+    for index in source.layer_indexes():
+        info = source.get_info(index)
+        if (info.layer, info.datatype) in PLATE_LAYERS:
+            continue
+        shapes = pya.Region(source_top.begin_shapes_rec(index))
+        if not shapes.is_empty():
+            height = max(height, shapes.bbox().to_dtype(source.dbu).top - source_top.dbbox().bottom)
+    return height
+
+
 x_csa = CHANNEL_WIDTH - SIZE["krum"][0] - GAP_PLATES - SIZE["csa"][0]
 UPRIGHT, UPSIDE_DOWN, TURNED = pya.DTrans.R0, pya.DTrans.M0, pya.DTrans.R270
 PLACES = {
     "tdac": (0.0, 0.0, UPSIDE_DOWN),
-    "disc": (0.0, SIZE["tdac"][1] + GAP, TURNED),
+    "disc": (0.0, SIZE["tdac"][1] + GAP_STACK, TURNED),
     "csa": (x_csa, 0.0, UPRIGHT),
     "krum": (CHANNEL_WIDTH - SIZE["krum"][0], 0.0, UPRIGHT),
-    "bias": (CHANNEL_WIDTH - SIZE["bias"][0], max(SIZE["csa"][1], SIZE["krum"][1]) + GAP, UPRIGHT),
+    # over the Krummenacher cell's top plate band, which holds Metal5 alone
+    "bias": (CHANNEL_WIDTH - SIZE["bias"][0], max(SIZE["csa"][1], below_plates("krum")) + GAP_STACK, UPRIGHT),
 }
 
 
