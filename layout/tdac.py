@@ -65,7 +65,7 @@ Y_SWITCH = -4.75
 Y_P = Y_SWITCH - 1.2
 Y_N = Y_P - 1.0
 Y_TAP = Y_N - 0.8
-BOTTOM = Y_TAP - 0.3
+BOTTOM = Y_TAP            # the T pins end level with the tap
 NTAP_Y = UNIT_TOP + 0.62
 
 columns = [CENTRE + PITCH * (index - len(ROW) // 2) for index in range(len(ROW))]
