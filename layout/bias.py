@@ -27,7 +27,7 @@ booster = pcell("pmos", w="4u", l="2u", ng=1)       # xp2
 # the PMOS in one well.
 X_BANK = 0.2          # left edge of the bank
 Y_TAP = 0.0           # substrate tap and ground rail
-Y_ROW = 0.82          # bottom row of the bank: its gates 0.3 um clear of the tap implant
+Y_ROW = 0.81          # bottom row of the bank: its gates 0.3 um clear of the tap implant
 ROW_PITCH = 1.36      # neighbouring gates merge into one poly sheet
 ROWS = 6
 GAP = 0.4             # between the columns' diffusions

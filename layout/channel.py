@@ -21,8 +21,8 @@ PIN_LAYERS = {(8, 2): "m1", (10, 2): "m2", (30, 2): "m3", (50, 2): "m4", (67, 2)
 # right; the bias block over the CSA and the Krummenacher cell, reaching
 # left beside the discriminator.
 CHANNEL_WIDTH = 55.0
-GAP = 0.5
-GAP_STACK = 0.3       # between blocks stacked up, tap to tap
+GAP_TAPS = 0.21       # the discriminator over the DAC: tap to tap
+GAP_IMPLANTS = 0.3    # the bias block over the Krummenacher cell: their tap implants 0.31 um apart
 GAP_PLATES = 0.8      # the CSA's and the Krummenacher cell's top plates 1.64 um apart
 
 
@@ -61,11 +61,11 @@ x_csa = CHANNEL_WIDTH - SIZE["krum"][0] - GAP_PLATES - SIZE["csa"][0]
 UPRIGHT, UPSIDE_DOWN, TURNED = pya.DTrans.R0, pya.DTrans.M0, pya.DTrans.R270
 PLACES = {
     "tdac": (0.0, 0.0, UPSIDE_DOWN),
-    "disc": (0.0, SIZE["tdac"][1] + GAP_STACK, TURNED),
+    "disc": (0.0, SIZE["tdac"][1] + GAP_TAPS, TURNED),
     "csa": (x_csa, 0.0, UPRIGHT),
     "krum": (CHANNEL_WIDTH - SIZE["krum"][0], 0.0, UPRIGHT),
     # over the Krummenacher cell's top plate band, which holds Metal5 alone
-    "bias": (CHANNEL_WIDTH - SIZE["bias"][0], max(SIZE["csa"][1], below_plates("krum")) + GAP_STACK, UPRIGHT),
+    "bias": (CHANNEL_WIDTH - SIZE["bias"][0], max(SIZE["csa"][1], below_plates("krum")) + GAP_IMPLANTS, UPRIGHT),
 }
 
 
