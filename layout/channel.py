@@ -129,8 +129,8 @@ router = Router(block, extent)
 # lines it: Metal3 lines beside it, a Metal2 sheet under it, and a Metal4
 # sheet over it, which also keeps it from Cf's output plate overhead. The
 # shields reach ground through the CSA's substrate-tap strip.
-in_metal, x_in, y_in = pins["csa"]["IN"]
-strip_metal, x_bump, y_bump = pins["krum"]["IN"]
+_, x_in, y_in = pins["csa"]["IN"]
+_, x_bump, y_bump = pins["krum"]["IN"]
 bump_stripe = router.layer_region("m1").interacting(
     pya.Region(pya.DBox(x_bump - 0.01, y_bump - 0.01, x_bump + 0.01, y_bump + 0.01).to_itype(ly.dbu)))
 if bump_stripe.is_empty() or not bump_stripe.bbox().to_dtype(ly.dbu).contains(pya.DPoint(x_bump, y_in)):
@@ -147,10 +147,11 @@ print(f"route IN: drawn, {x_bump - x_in:.1f} um of wire on m3 between grounded m
 SIDE = 0.54                          # shield line centres from the wire's: 0.24 um apart
 shield_left = x_in + 0.19 + 0.25     # clear of the tower's pads
 shield_right = x_bump - 0.4          # clear of the stripe's via pads
-x_n1 = max(b.right for b in (polygon.bbox().to_dtype(ly.dbu) for polygon in router.layer_region("m2").each())
-           if b.left < shield_left + 1.5 and b.right > shield_left and b.bottom < y_in < b.top
-           and not b.contains(pya.DPoint(x_in, y_in)))
-sheet_left = x_n1 + 0.26             # the Metal2 sheet clear of the CSA's n1 track
+# the Metal2 sheet starts clear of the CSA's n1 track, where that crosses
+tracks = [b.right for b in (polygon.bbox().to_dtype(ly.dbu) for polygon in router.layer_region("m2").each())
+          if b.left < shield_left + 1.5 and b.right > shield_left and b.bottom < y_in < b.top
+          and not b.contains(pya.DPoint(x_in, y_in))]
+sheet_left = max(tracks, default=shield_left - 0.26) + 0.26
 for offset in (-SIDE, SIDE):
     hline("m3", shield_left, shield_right, y_in + offset)
 sheet_right = shield_right - 0.15     # the Metal4 sheet clear of the Ckg tower's pad
@@ -167,7 +168,7 @@ for k in range(steps + 1):
         if sheet_left + 0.15 < x:
             block.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 # down to the CSA's tap strip, which carries VSS
-tap_metal, x_tap, y_tap = pins["csa"]["VSS"]
+_, x_tap, _ = pins["csa"]["VSS"]
 for offset in (-SIDE, SIDE):
     via(x_tap, y_in + offset, "m1", "m2")
 

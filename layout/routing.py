@@ -114,8 +114,8 @@ class Router:
             self.draw(net, path, width)
             cut_free = [~self.raster(self.layer_region(cut), CUT_CLEAR) for cut in CUTS]
         length = sum(GRID for path in paths for a, b in zip(path, path[1:]) if a[0] == b[0])
-        layers = sorted({node[0] for path in paths for node in path}, key=METALS.index)
-        print(f"route {net}: {len(pins)} pins, width {width}, {length:.1f} um of wire on {' '.join(layers)}")
+        used = sorted({node[0] for path in paths for node in path}, key=METALS.index)
+        print(f"route {net}: {len(pins)} pins, width {width}, {length:.1f} um of wire on {' '.join(used)}")
         return paths
 
     def close_notches(self, nets):
