@@ -44,10 +44,10 @@ X_SHORT = BANK_RIGHT + 0.7      # short NMOS units
 X_P = X_SHORT + 4.85            # short PMOS units
 
 # ---------------------------------------------------------------- long units
-# xn5's five units fill the middle column from the bottom, centred on the
-# bank across, 0.7 um below its centre up the column; its sixth unit is one
-# of xn3's 25.
-XN5_ROWS = range(5)
+# xn5's five units take the middle column but its third row, which holds
+# one of xn3's 25: both centroids sit on the bank's centre across and
+# within 0.2 um of each other up the column.
+XN3_ROW = 2
 rows = []
 for row in range(ROWS):
     y = Y_ROW + ROW_PITCH * row
@@ -62,18 +62,17 @@ for stripe in sources:
 for stripe in drains:
     box("m1", stripe.left, Y_ROW, stripe.right, Y_RAIL + 0.15)
 
-# xn5: the middle column's left stripes on Metal1 from the bottom row up to
-# its fifth, then down to the VBPD pin on Metal2 under the bank.
-middle = rows[0][1].stripes[0]
-x_vbpd = middle.center().x
-y_fifth = Y_ROW + ROW_PITCH * (len(XN5_ROWS) - 1) + 1.0
-box("m1", middle.left, Y_ROW, middle.right, y_fifth)
-via(x_vbpd, Y_ROW + 0.5, "m1", "m2")
-vline("m2", x_vbpd, Y_TAP, Y_ROW + 0.65)
-# the sixth unit's drain joins xn3's drains on the left across the gap
-sixth = rows[-1][1].stripes[0]
-box("m1", rows[-1][0].stripes[2].left, sixth.bottom + 0.3, sixth.right, sixth.top - 0.3)
-box("m1", sixth.left, sixth.bottom, sixth.right, sixth.top)
+# xn5: the middle column's left stripes up to a Metal2 line, which runs on
+# down to the VBPD pin under the bank; xn3's unit in that column joins the
+# drains on its left across the gap.
+x_vbpd = rows[0][1].stripes[0].center().x
+for row, (left_pair, unit, right_pair) in enumerate(rows):
+    drain = unit.stripes[0]
+    if row == XN3_ROW:
+        box("m1", left_pair.stripes[2].left, drain.bottom + 0.3, drain.right, drain.top - 0.3)
+    else:
+        via(x_vbpd, drain.center().y, "m1", "m2")
+vline("m2", x_vbpd, Y_TAP, rows[-1][1].stripes[0].center().y + 0.15)
 
 # gate sheets: one poly bar over the top row, contacted at every column
 box("poly", X_BANK + 0.34, Y_BAR - 0.01, BANK_RIGHT - 0.34, Y_BAR + 0.4)
