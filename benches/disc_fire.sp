@@ -19,9 +19,9 @@ xdaca ta dacbias vdd vdd sg13_lv_pmos w=0.3u l=10u m=8
 xdacb tb dacbias vdd vdd sg13_lv_pmos w=0.3u l=10u m=7
 
 * wiring of TA and TB between the blocks of the drawn channel, as in
-* stab.sp (2.6 and 4.6 fF), 5 fF on OUT
-xwta ta 0 cap_cmim w=1.32u l=1.32u
-xwtb tb 0 cap_cmim w=1.75u l=1.75u
+* stab.sp (1.35 and 1.8 fF, drawn as the smallest MIM), 5 fF on OUT
+xwta ta 0 cap_cmim w=1.15u l=1.15u
+xwtb tb 0 cap_cmim w=1.15u l=1.15u
 xload out 0 cap_cmim w=1.83u l=1.83u
 
 * input step from 22 mV under to 22 mV over the threshold, 1 ns edge

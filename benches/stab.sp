@@ -16,12 +16,12 @@ xdisc csaout vthr out vdd 0 vbnd ta tb disc
 xtdac t3 t2 t1 t0 ta tb vdd 0 vbpd tdac
 
 * wiring between the blocks, as the drawn channel's extraction less the
-* blocks' own (python3 -m albpixelfront.wiring): IN 1.3 fF, drawn here as the
-* smallest MIM (2 fF), csaout 10.3, ta 2.6, tb 4.6
-xwin in 0 cap_cmim w=1.15u l=1.15u
-xwout csaout 0 cap_cmim w=2.62u l=2.62u
-xwta ta 0 cap_cmim w=1.32u l=1.32u
-xwtb tb 0 cap_cmim w=1.75u l=1.75u
+* blocks' own (python3 -m albpixelfront.wiring): IN 2.8 fF, csaout 6.7, ta 1.35
+* and tb 1.8, the last two drawn as the smallest MIM (2 fF)
+xwin in 0 cap_cmim w=1.37u l=1.37u
+xwout csaout 0 cap_cmim w=2.11u l=2.11u
+xwta ta 0 cap_cmim w=1.15u l=1.15u
+xwtb tb 0 cap_cmim w=1.15u l=1.15u
 xload out 0 cap_cmim w=1.83u l=1.83u
 .nodeset v(in)=0.45 v(csaout)=0.6 v(xkrum.kf)=0.6 v(xkrum.kg)=0.6 v(xkrum.f)=0.75 v(out)=0
 vp_csa fb csaout dc 0 ac {va_csa}
