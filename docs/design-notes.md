@@ -742,3 +742,54 @@ schematic has xkrum.kf, and opcheck.spice starts both. ngspice ignores a
 missing node's nodeset with a warning, except when its value is an
 expression such as {vdd-0.1}: then the whole line is a syntax error and the
 deck does not run. Fix: those starts are plain numbers.
+
+## Channel area
+
+The channel's budget is half a 55 um pixel, 55 um x 27.5 um (1512.5 um2).
+Three attempts, each DRC-clean and LVS-matched (`signoff run
+signoff/channel.toml`):
+
+1. The five blocks as drawn, placed side by side and wired by the grid
+   router of layout/routing.py: 54.97 um x 39.95 um (2196 um2). The bias
+   block alone was 32.72 x 13.39 um, its 30 long units drawn sparse.
+2. The bias block packed flat (six rows of five units on merged gate
+   sheets, 38.78 x 9.22 um), the DAC's static tracks tightened (17.85 x
+   19.84 um), the DAC turned under the discriminator and the bias laid over
+   the Krummenacher cell's devices at the edge of its capacitor band:
+   55.00 um x 34.61 um (1903.5 um2).
+3. A five-row bias bank, 7.9 um tall, to take the last rows off the height:
+   it needs 44 um of width where 38.8 um is free beside the discriminator,
+   so it was not drawn.
+
+The blocks drawn apart now take 1822 um2, 310 um2 over the budget before any
+wiring, and their active, poly and resistor shapes with a 0.3 um halo cover
+1472 um2, 97 % of it. The Krummenacher cell's devices fill the 22.8 x 25.1 um
+under its own capacitors, so its plates cannot move over other blocks
+without redrawing the cell, and the amplifier's plates already cover its two
+300 kohm resistors. The channel's height is set by the Krummenacher cell
+(25.09 um) plus the bias block on one side, and by the DAC plus the
+discriminator on the other. The outline stays in signoff/pending as out of
+reach, with 55.00 um x 34.61 um as its best figure.
+
+The compact floorplan also brought the wiring between blocks down (python3
+-m albpixelfront.wiring after `signoff extract signoff/channel.toml`, total
+wiring capacitance of each net, the blocks' own included): IN 5.1 to 6.7 fF
+(the rise is its new grounded shield: Metal3 beside it, Metal2 under and
+Metal4 over, which also cuts its coupling to the amplifier output from 0.86
+to 0.37 fF), csaout 25.5 to 21.9 fF, ta 10.3 to 9.0 fF and tb 9.8 to 7.0 fF.
+
+Layout failures met on the way, each fixed: the bias block's second
+substrate rail reached VSS only through the substrate (LVS; joined in
+Metal1); pins placed at block-local coordinates (text offsets moved as
+vectors; points transformed instead); a VDD wire across the hold node's pad
+(LVS short; the router's rasteriser left grid rows open where a polygon's
+slabs meet; half-open rasterising); via2 cuts 0.3 um apart (V2.b; cuts
+refreshed per path); 0.3 um Metal3 wires on long parallel runs (M3.e; 0.24 um
+spacing); notches between two pieces of one net (M2.b; gaps under 0.26 um
+closed); the bias tap implant 0.04 um from gates (pSD.j; row raised); two
+wells 0.5 um apart (NW.b; the DAC turned so that its tap row faces the
+discriminator); TopMetal1 of two blocks 1.39 um apart (TM1.b; 0.8 um gap); a
+full-width VSS wire into a pad-sized via clearance (M2.b; wide wires narrow
+to pad width into their vias); a one-step Metal3 run under its area rule
+(M3.d; drawn pad-wide); the IN shield's Metal4 touching the Ckg tower pad
+(LVS short of kg to VSS; sheet shortened) and its vias off the 5 nm grid.
