@@ -78,6 +78,13 @@ headroom:
 clean:
 	rm -rf build
 
+# the datasheet from its own runs: docs/datasheet.md and docs/datasheet/*.png
+# (trim's 30 samples on DATASHEET_CORES cores beside the other runs in turn;
+# needs matplotlib, build/gds from make layout and the model's parameters)
+DATASHEET_CORES ?= 6
+datasheet:
+	$(PYTHON) -m albpixelfront.datasheet --signoff $(SIGNOFF) --cores $(DATASHEET_CORES)
+
 # the model's parameters at the four corners: albpixelfront/model_parameters.json
 model-parameters:
 	@for corner in tt slow_cold slow_hot fast_cold; do \
