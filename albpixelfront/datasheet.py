@@ -49,6 +49,7 @@ SAMPLE_FIGURES = ("thr_untrimmed_e", *(name for name, _ in CONDITIONS), "code")
 WIDTH_IN, DPI = 6.4, 100        # 640 px wide plots
 LARGEST_PNG = 60_000            # bytes
 PEAK_AGREE = 0.02               # printed peak against the waveform's
+VTHR_AGREE = 1e-4               # V, the two runs' threshold searches
 DNL_AGREE = 1e-6                # printed DNL against the trips', in LSB
 PINS = {
     "IN": "Sensor input (bump). Electrons from the sensor; DC leakage up to 10 nA is sunk by the return.",
@@ -331,7 +332,7 @@ def run_record(folder):
 def pulses(folder):
     [where] = run_folders(folder / "pulses", "pulses", 1)
     log = where / "run.log"
-    printed = figures(log, [f"peak_{q}_mv" for q in PULSE_E] + ["gain_uv_per_e"])
+    printed = figures(log, [f"peak_{q}_mv" for q in PULSE_E] + ["gain_uv_per_e", "vthr_found"])
     waves = {}
     for charge in PULSE_E:
         try:
@@ -347,10 +348,13 @@ def pulses(folder):
     return {"printed": printed, "waves": waves, "kind": netlist_kind(where)}
 
 
-def tot_charge(folder, parameters):
+def tot_charge(folder, parameters, pulse_vthr):
     [where] = run_folders(folder / "tot_charge", "tot_charge", 1)
     printed = figures(where / "run.log", [f"tot_{q}_ns" for q in TOT_E] + ["vthr_found"])
     vthr = printed["vthr_found"]
+    # the same search on the same circuit
+    if abs(vthr - pulse_vthr) > VTHR_AGREE:
+        raise DatasheetError(f"{where}: VTHR {vthr:.6f} V, the pulses run found {pulse_vthr:.6f} V")
     try:
         p = model.load("tt", parameters)
         modelled = [model.time_over_threshold(p, q, LEAK, vthr, CODE) for q in TOT_E]
@@ -434,7 +438,7 @@ def plot_pulses(data, path):
     ax.set_xlim(-20, (t[-1] - INJECTION) * 1e9)
     ax.set_xlabel("time after injection (ns)")
     ax.set_ylabel("amplifier output over baseline (mV)")
-    ax.set_title(f"CSA output at the discriminator input, tt, 10 nA leakage ({data['kind']})")
+    ax.set_title(f"CSA output at the discriminator input, tt, 10 nA, threshold 1000 e- ({data['kind']})")
     ax.legend()
     save(fig, path)
 
@@ -640,9 +644,10 @@ def document(record, data, specs, corners, parameters_run):
         "![CSA pulses](datasheet/pulses.png)", "",
         "The amplifier output for hits of "
         + ", ".join(f"{q} ({pul['printed'][f'peak_{q}_mv']:.0f} mV)" for q in PULSE_E)
-        + " e- (peak over baseline), VTHR at the supply so the discriminator stays quiet. "
-        "The return at constant current gives the linear fall that makes time over threshold "
-        "grow with charge.", "",
+        + " e- (peak over baseline) at the 1000 e- threshold, as in use: from 2000 e- on the "
+        "discriminator fires, and OUT holds the leakage compensation for the hit. The return at "
+        "constant current gives the linear fall that makes time over threshold grow with "
+        "charge.", "",
         "### Time over threshold", "",
         "![Time over threshold](datasheet/tot.png)", "",
         "OUT's width against charge from the transistors and from the model, both at the VTHR "
@@ -681,13 +686,13 @@ def build(folder, parameters, doc, plots):
     except json.JSONDecodeError as err:
         raise DatasheetError(f"{parameters}: not JSON: {err}") from err
     count = max(spec.get("samples", 0) for spec in specs if spec.get("figure", "").startswith("trim."))
-    data = {
-        "pulses": pulses(folder),
-        "tot_charge": tot_charge(folder, parameters),
+    data = {"pulses": pulses(folder)}
+    data.update({
+        "tot_charge": tot_charge(folder, parameters, data["pulses"]["printed"]["vthr_found"]),
         "noise": noise(folder),
         "dac": dac(folder),
         "trim": trim_samples(folder, count),
-    }
+    })
     plots.mkdir(parents=True, exist_ok=True)
     plot_pulses(data["pulses"], plots / "pulses.png")
     plot_tot(data["tot_charge"], plots / "tot.png")

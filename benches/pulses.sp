@@ -10,19 +10,15 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 
 .include opcheck.spice
 .include calibrate.spice
+.include threshold.spice
 
 .control
-* discriminator held quiet
-* VTHR sits at the supply, over the 20000 e- peak, since a discriminator
-* that fires kicks the CSA output; every hit must start at the baseline that
-* the check above proved and leave OUT low.
-let vthr_quiet = 2*op1.half
-set vthr_quiet_s = "$&vthr_quiet"
-alterparam vthr = $vthr_quiet_s
+* one hit of each charge at 10 nA, VTHR from the charge scan
+* The discriminator fires as in use: OUT holds the leakage compensation
+* during the hit, and its kick shows at the CSA output. Every hit must run
+* its whole window from the baseline that the check above proved.
 setplot const
-let pulses_ok = tran1.op_ok and tran2.cal_ok
-
-* one hit of each charge, true charge from the calibration
+let pulses_ok = thr_ok
 foreach charge 1000 2000 5000 10000 20000
   let q = $charge/1000*tran2.qv1000
   set q_s = "$&q"
@@ -34,20 +30,16 @@ foreach charge 1000 2000 5000 10000 20000
   let hit_end = time[length(time) - 1]
   meas tran hit_base avg v(xch.csaout) from=50n to=99n
   meas tran hit_max max v(xch.csaout) from=100n to=1.1u
-  meas tran hit_out max v(out) from=0 to=1.1u
   let hit_start = abs(v(xch.csaout)[0] - op1.base_op) lt 0.001
   let peak_{$charge}_mv = (hit_max - hit_base)*1e3
   * wrdata the CSA output for the datasheet's plot
   wrdata pulse_{$charge}.txt v(xch.csaout)
 
-  * outcome of this hit alone
-  * (an if takes no {plot}.vector: let first)
+  * outcome of this hit alone (an if takes no {plot}.vector: let first)
   setplot const
-  let hit_full = {$hit_run}.hit_end gt 1.1u*(1 - 1e-6)
-  let hit_quiet = {$hit_run}.hit_out lt op1.half
-  let hit_good = hit_full and {$hit_run}.hit_start and hit_quiet
+  let hit_good = {$hit_run}.hit_end gt 1.1u*(1 - 1e-6) and {$hit_run}.hit_start
   if hit_good eq 0
-    echo "error: pulses: the $charge e- hit stopped short, started off the baseline or fired"
+    echo "error: pulses: the $charge e- hit stopped short or started off the baseline"
     let pulses_ok = 0
   end
   if pulses_ok
