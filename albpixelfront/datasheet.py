@@ -52,13 +52,13 @@ PEAK_AGREE = 0.02               # printed peak against the waveform's
 VTHR_AGREE = 1e-4               # V, the two runs' threshold searches
 DNL_AGREE = 1e-6                # printed DNL against the trips', in LSB
 PINS = {
-    "IN": "Sensor input (bump). Electrons from the sensor; DC leakage up to 10 nA is sunk by the return.",
+    "IN": "Sensor input (bump): the sensor's electrons, and its DC leakage, which the return sinks.",
     "OUT": "Discriminator output, CMOS to VDD. High while the amplifier output is over the threshold: "
            "its width is the time over threshold.",
-    "VDD": "Supply, 1.08 to 1.32 V.",
+    "VDD": "Supply.",
     "VSS": "Ground.",
-    "IREF": "Bias reference current, 0.5 uA into the pin; every block is biased from it.",
-    "VREF": "Reference voltage of the leakage compensation, 0.6 V; sets the amplifier's baseline.",
+    "IREF": "Bias reference current into the pin; every block is biased from it.",
+    "VREF": "Reference voltage of the leakage compensation; sets the amplifier's baseline.",
     "VTHR": "Global threshold voltage, compared with the amplifier output; common to all pixels.",
     "T3": "Trim code, bit 3 (MSB). Code 8 (T3 high) is mid-scale.",
     "T2": "Trim code, bit 2.",
@@ -352,7 +352,7 @@ def tot_charge(folder, parameters, pulse_vthr):
     [where] = run_folders(folder / "tot_charge", "tot_charge", 1)
     printed = figures(where / "run.log", [f"tot_{q}_ns" for q in TOT_E] + ["vthr_found"])
     vthr = printed["vthr_found"]
-    # the same search on the same circuit
+    # check that both runs' searches, on one circuit, found one VTHR
     if abs(vthr - pulse_vthr) > VTHR_AGREE:
         raise DatasheetError(f"{where}: VTHR {vthr:.6f} V, the pulses run found {pulse_vthr:.6f} V")
     try:
@@ -389,7 +389,7 @@ def dac(folder):
     if np.max(np.abs(dnl - printed_dnl)) > DNL_AGREE or abs(worst - printed["dnl_max_lsb"]) > DNL_AGREE:
         raise DatasheetError(f"{log}: the printed DNL differs from the trip points'")
     gain = printed["gain_uv_per_e"] * 1e-6
-    # the threshold at VTHR moves opposite to the trip point
+    # turn trip points into threshold shifts: the threshold moves opposite to the trip
     shift = (trips[CODE] - trips) / gain
     return {"trips": trips, "dnl": dnl, "worst": worst, "monotonic": monotonic, "shift": shift,
             "printed": printed, "kind": netlist_kind(where)}
@@ -401,7 +401,7 @@ def trim_samples(folder, count):
     columns = {name: np.array([sample[name] for sample in samples]) for name in SAMPLE_FIGURES}
     path = folder / "trim" / "spec" / "values.csv"
     found = values(path)
-    # signoff's own sigma of the trimmed threshold must be this one
+    # compare the samples' sigma with signoff's own
     sigma = statistics.stdev(columns["thr_trimmed_e"])
     reported = row_value(found, "thr_dispersion_trimmed", "tt", path)
     if abs(reported / sigma - 1) > 1e-3:
@@ -461,9 +461,10 @@ def plot_enc(data, limit, path):
     ax.axhline(limit, color="tab:red", lw=1, label=f"limit {limit:g} e- rms")
     for x, value in enumerate(data["enc"].values()):
         ax.annotate(f"{value:.0f}", (x, value), ha="center", va="bottom")
+    ax.set_ylim(0, 1.3 * max(limit, *data["enc"].values()))
     ax.set_ylabel("ENC (e- rms)")
     ax.set_title(f"Equivalent noise charge at each corner ({data['kind']})")
-    ax.legend(loc="lower right")
+    ax.legend(loc="upper left")
     save(fig, path)
 
 
@@ -477,7 +478,9 @@ def plot_dac(data, limit, path):
     right.bar(codes[1:] - 0.5, data["dnl"], width=0.6)
     for level in (-limit, limit):
         right.axhline(level, color="tab:red", lw=1)
-    right.set_xlabel("code step")
+    for axis in (left, right):
+        axis.xaxis.get_major_locator().set_params(integer=True)
+    right.set_xlabel("step between codes")
     right.set_ylabel("DNL (LSB)")
     right.set_title(f"DNL, limit +/-{limit:g} LSB ({data['kind']})")
     save(fig, path)
@@ -492,7 +495,8 @@ def plot_histograms(data, target, path):
     for name, label in (("thr_untrimmed_e", "before trim (code 8)"), ("thr_trimmed_e", "after trim")):
         ax.hist(columns[name], bins=bins, histtype="stepfilled", alpha=0.5,
                 label=f"{label}: sigma {statistics.stdev(columns[name]):.0f} e-")
-    ax.axvline(target, color="k", lw=1, ls=":")
+    ax.axvline(target, color="k", lw=1, ls=":", label=f"target {target:g} e-")
+    ax.yaxis.get_major_locator().set_params(integer=True)
     ax.set_xlabel("threshold (e-)")
     ax.set_ylabel("samples")
     ax.set_title(f"Threshold of {data['count']} mismatch samples, tt ({data['kind']})")
@@ -512,10 +516,11 @@ def plot_range(data, limit, path):
     left.set_title("Code kept from 27 C, 1.2 V")
     right.bar(x, sigmas, width=0.5)
     right.axhline(limit, color="tab:red", lw=1, label=f"limit {limit:g} e- rms")
+    right.set_ylim(0, 1.3 * max(limit, *sigmas))
     right.set_xticks(x, labels)
     right.set_ylabel("sigma (e- rms)")
     right.set_title(f"Dispersion ({data['kind']})")
-    right.legend(loc="lower right")
+    right.legend(loc="upper left")
     save(fig, path)
 
 
@@ -566,7 +571,7 @@ def operating(corners):
     return lines
 
 
-def document(record, data, specs, corners, parameters_run):
+def document(record, data, specs, corners, parameters_run, written):
     enc_limit = spec_limit(specs, "enc", "max")
     dnl_limit = spec_limit(specs, "dac_dnl", "max")
     range_limit = spec_limit(specs, "dac_range", "min")
@@ -579,6 +584,9 @@ def document(record, data, specs, corners, parameters_run):
         return f"{np.mean(cols[name]):.0f} / {statistics.stdev(cols[name]):.1f}"
 
     gain = pul["printed"]["gain_uv_per_e"]
+    tot_error = np.abs(tot["model"] / tot["extracted"] - 1) * 100
+    worst_at = int(np.argmax(tot_error))
+    worst_tot = tot_error[worst_at]
     rows = [
         ("Amplifier gain, 1000 e- calibration hit", f"{gain:.2f} uV/e-", "", pul["kind"], "pulses"),
         ("Amplifier peak, 20000 e-", f"{pul['printed']['peak_20000_mv']:.0f} mV", "", pul["kind"], "pulses"),
@@ -616,6 +624,8 @@ def document(record, data, specs, corners, parameters_run):
         "sensor's leakage; a discriminator compares the amplifier output with the global threshold "
         "VTHR, and a 4-bit DAC trims each pixel's threshold. OUT is high for a time that grows "
         "with the charge: you read the charge as the time over threshold.", "",
+        "You set VTHR for the global threshold, pick each pixel's trim code on T3..T0 so that "
+        "its threshold meets the target (code 8 is mid-scale), and measure the width of OUT.", "",
         "## Pins", "", "From `spice/channel.spice` (`.subckt channel`).", "",
         "| pin | function |", "|---|---|",
         *(f"| {name} | {PINS[name]} |" for name in pins(CHANNEL)), "",
@@ -626,12 +636,13 @@ def document(record, data, specs, corners, parameters_run):
         "extracted: the drawn channel, extracted with its wiring capacitance, simulated with the "
         "kit's transistor models; schematic: the hand-written netlists; model: "
         "`albpixelfront.model` with its parameters in `albpixelfront/model_parameters.json`. "
-        "Thresholds hold at 10 nA leakage with VTHR set for 1000 e- at code 8.", "",
+        "Hits and thresholds are at 10 nA leakage, with VTHR set for 1000 e- at code 8.", "",
         "| figure | value | limit | kind | run |", "|---|---|---|---|---|",
         *(f"| {a} | {b} | {c} | {d} | {e} |" for a, b, c, d, e in rows), "",
         "### Runs", "",
         f"Every run on the tree `{record['tree']}` (`git describe --always --dirty`); "
-        f"{record['seconds'] / 60:.0f} min wall and {record['cpu_seconds'] / 60:.0f} min CPU in all.", "",
+        f"{record['seconds'] / 60:.0f} min wall and {record['cpu_seconds'] / 60:.0f} min CPU in all. "
+        f"This page and its plots were written from them on the tree `{written}`.", "",
         "| run | command | wall |", "|---|---|---|",
         *(f"| {name} | `{runs[name]['command']}` | {runs[name]['seconds'] / 60:.1f} min |"
           for name in runs),
@@ -644,22 +655,24 @@ def document(record, data, specs, corners, parameters_run):
         "![CSA pulses](datasheet/pulses.png)", "",
         "The amplifier output for hits of "
         + ", ".join(f"{q} ({pul['printed'][f'peak_{q}_mv']:.0f} mV)" for q in PULSE_E)
-        + " e- (peak over baseline) at the 1000 e- threshold, as in use: from 2000 e- on the "
-        "discriminator fires, and OUT holds the leakage compensation for the hit. The return at "
+        + " e- (peak over baseline) at the 1000 e- threshold, as in use: a hit over the "
+        "threshold fires the discriminator, and OUT holds the leakage compensation for the hit. The return at "
         "constant current gives the linear fall that makes time over threshold grow with "
         "charge.", "",
         "### Time over threshold", "",
         "![Time over threshold](datasheet/tot.png)", "",
         "OUT's width against charge from the transistors and from the model, both at the VTHR "
-        "that the tot_charge run found for a 1000 e- threshold.", "",
+        f"that the tot_charge run found for a 1000 e- threshold. The model is {worst_tot:.0f} % "
+        f"off the transistors at {TOT_E[worst_at]} e-, its worst, and {tot_error[TOT_E.index(10000)]:.1f} % "
+        "at 10000 e-.", "",
         "### Noise", "",
         "![ENC](datasheet/enc.png)", "",
         f"ENC at the discriminator input with 80 fF and 10 nA of sensor leakage; the limit is "
         f"{enc_limit:g} e- rms at every corner.", "",
         "### Trim DAC", "",
         "![Trim DAC](datasheet/dac.png)", "",
-        "Threshold shift against trim code from the DAC's DC trip points (a higher code lowers "
-        "the threshold where the shift is negative), and the DNL of each code step.", "",
+        "Threshold shift against trim code from the DAC's DC trip points at tt: a higher code "
+        "raises the threshold. Right, the DNL of each step from one code to the next.", "",
         "### Threshold dispersion", "",
         "![Threshold histograms](datasheet/trim.png)", "",
         f"The threshold of each of {tri['count']} mismatch samples at code 8, and after its own "
@@ -700,7 +713,8 @@ def build(folder, parameters, doc, plots):
     plot_dac(data["dac"], spec_limit(specs, "dac_dnl", "max"), plots / "dac.png")
     plot_histograms(data["trim"], 1000, plots / "trim.png")
     plot_range(data["trim"], spec_limit(specs, "thr_dispersion_trimmed", "max"), plots / "range.png")
-    doc.write_text(document(record, data, specs, corners, f"`{parameters_run}`") + "\n")
+    written = revision()
+    doc.write_text(document(record, data, specs, corners, f"`{parameters_run}`", written) + "\n")
     progress(f"wrote {doc}")
 
 
@@ -716,7 +730,7 @@ def main(argv=None):
                         help="write the datasheet from the runs already in the folder")
     parser.add_argument("--parameters", type=Path, default=model.PARAMETERS)
     args = parser.parse_args(argv)
-    # every path of the project, and of signoff's configuration, is the root's
+    # run from the root, as every path of the project and its configuration reads
     os.chdir(ROOT)
     try:
         preflight(args.parameters)
