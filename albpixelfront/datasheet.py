@@ -395,17 +395,22 @@ def dac(folder):
             "printed": printed, "kind": netlist_kind(where)}
 
 
-def trim_samples(folder, count):
+def trim_samples(folder, count, specs):
     wheres = run_folders(folder / "trim", "trim", count)
     samples = [figures(where / "command.log", SAMPLE_FIGURES) for where in wheres]
     columns = {name: np.array([sample[name] for sample in samples]) for name in SAMPLE_FIGURES}
     path = folder / "trim" / "spec" / "values.csv"
     found = values(path)
-    # compare the samples' sigma with signoff's own
-    sigma = statistics.stdev(columns["thr_trimmed_e"])
-    reported = row_value(found, "thr_dispersion_trimmed", "tt", path)
-    if abs(reported / sigma - 1) > 1e-3:
-        raise DatasheetError(f"{path}: sigma {reported:g} e-, the samples' logs give {sigma:g} e-")
+    # compare the samples' sigma with signoff's own, row by row
+    rows = [(spec["name"], spec["figure"][5:]) for spec in specs
+            if spec.get("figure", "").startswith("trim.") and spec.get("statistic") == "sigma"]
+    if {figure for _, figure in rows} != set(SAMPLE_FIGURES) - {"code"}:
+        raise DatasheetError("the configuration's trim rows are not the datasheet's figures")
+    for row, figure in rows:
+        sigma = statistics.stdev(columns[figure])
+        reported = row_value(found, row, f"tt, sigma of {count} samples", path)
+        if abs(reported / sigma - 1) > 1e-3:
+            raise DatasheetError(f"{path}: {row} sigma {reported:g} e-, the samples' logs give {sigma:g} e-")
     return {"columns": columns, "count": len(samples),
             "kind": " and ".join(sorted({netlist_kind(where) for where in wheres}))}
 
@@ -704,7 +709,7 @@ def build(folder, parameters, doc, plots):
         "tot_charge": tot_charge(folder, parameters, data["pulses"]["printed"]["vthr_found"]),
         "noise": noise(folder),
         "dac": dac(folder),
-        "trim": trim_samples(folder, count),
+        "trim": trim_samples(folder, count, specs),
     })
     plots.mkdir(parents=True, exist_ok=True)
     plot_pulses(data["pulses"], plots / "pulses.png")
