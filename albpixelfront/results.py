@@ -31,6 +31,8 @@ def read_values(path):
         raise ResultsError(f"{path} has no figures")
     found = {}
     for entry in table:
+        if None in entry.values() or None in entry:
+            raise ResultsError(f"{path}: row {entry.get('row')} has {'too few' if None in entry.values() else 'too many'} fields")
         try:
             value = float(entry["value"])
         except ValueError as error:

@@ -140,7 +140,8 @@ def test_results_mark_a_missed_row(tmp_path):
     assert "150 (slow_hot) | missed |" in table
 
 
-@pytest.mark.parametrize("text", ["", "row,where\n", VALUES.replace("150.0", "n/a")])
+@pytest.mark.parametrize("text", ["", "row,where\n", VALUES.replace("150.0", "n/a"),
+                                  VALUES + "enc,tt\n", VALUES + "enc,tt,1.0,e-,configured,extra\n"])
 def test_results_refuse_missing_or_garbled_values(tmp_path, text):
     with pytest.raises(results.ResultsError):
         _values(tmp_path, text)
