@@ -9,13 +9,13 @@ a run of this project. Status is as of the runs named in each row.
 
 | # | finding | answered by | status |
 |---|---|---|---|
-| DR1 | Krummenacher pair without drain-source voltage | The return device's drain is F, one PMOS Vsg above IN, joined to IN by a PMOS diode (spice/krum.spice); the headroom bench prints F less the tail (row krum_window of signoff/headroom.toml) at the four corners with temperature and supply at both ends, and `make headroom` writes docs/headroom.md | Met on the schematic, see R1. The model's fitted return current is not built yet (dr1_return_current in signoff/pending) |
+| DR1 | Krummenacher pair without drain-source voltage | The return device's drain is F, one PMOS Vsg above IN, joined to IN by a PMOS diode (spice/krum.spice); the headroom bench prints F less the tail (row krum_window of signoff/headroom.toml) at the four corners with temperature and supply at both ends, and `make headroom` writes docs/headroom.md; the model bench's Krummenacher block run sets the return current with OUT 150 mV over its balance against Ik - Ib_ref from replicas of the tail and of Mb at their operating voltages (row dr1_return_current) | Met, see R1 and the README's table: the return is 0.94 to 0.96 of Ik - Ib_ref at the four corners (model bench on the drawn channel, see M3) |
 | DR2 | CSA output load three times the plan | hit bench at every corner (rows t_fire_typ, t_fire) on the extracted amplifier, Krummenacher, discriminator and DAC with the estimated wire loads between blocks; the calibration prints the gain it divides by (gain_uv_per_e) | Met on the extracted core, see README.md's table |
 | DR3 | Bias-chain noise in the CSA load | RC low-pass (rhigh, cap_cmim) on VBP and VBPB inside the CSA; the noise bench's post script prints the ten largest device contributions at every corner | Met: no bias device is among the ten largest at tt. The largest is the Krummenacher's compensation device (24.4 % of the output noise power at tt, CI run of commit b2ccfd0, where the extracted devices carry numbers, xch.xkrum.x2) |
-| DR4 | Discriminator release stretches TOT | follower clamps and a gated restorer in spice/disc.spice; hit and tot print fire_delay_ns and release_delay_ns | Met on the extracted core; the model's fire and release terms come with the model |
+| DR4 | Discriminator release stretches TOT | follower clamps and a gated restorer in spice/disc.spice; hit and tot print fire_delay_ns and release_delay_ns; the model carries fire and release delays against the input slope, fitted from a discriminator block run at each corner (benches/model_disc.sp) | Met: the model's time over threshold at 10000 e- is within 0.3 to 1.0 % of the transistors' at the four corners (row model_tot) |
 | DR5 | Benches at an unchecked operating point | benches/opcheck.spice, included by every channel bench: op, a 3 us settling run, baseline within 1 mV, KF drift under 0.1 mV/us, the integrating pair's gates within 20 mV of each other, OUT low; a bench prints no figure otherwise. The pair's balance is read from node voltages, since an extracted netlist renumbers its devices | Met in every bench |
 | DR6 | "Did not fire" read from a stale measure | firing from the maximum of OUT over the window in every deck and in albpixelfront.measure.fired; tests/test_measure.py feeds a quiet record after one that fired, and a record that stops short | Met |
-| DR7 | Nets between blocks never extracted | estimated wire loads in spice/channel.spice (IN 10 fF, CSA output 5 fF, TA and TB 3 fF); the blocks' own wiring is now extracted | Estimates in place between blocks; the check against the drawn channel comes with the channel's layout (layout_channel in signoff/pending) |
+| DR7 | Nets between blocks never extracted | the channel is drawn whole (layout/channel.py) and is the models configuration's one cell for the channel benches, extracted flat; the estimates of spice/channel.spice are gone; `make extract` prints each net's wiring (python3 -m albpixelfront.wiring) | Met, see M1: the estimates were low on the CSA output and on TB |
 | DR8 | Trim range thin at fast_cold | dac bench at every corner (row dac_range) | Met, see README.md's table |
 | DR9 | Trim search too slow as one process per step | one libngspice session per sample (albpixelfront/session.py, albpixelfront/trim.py) | Met, see R5 |
 
@@ -32,3 +32,22 @@ a run of this project. Status is as of the runs named in each row.
 | R7 | No hysteresis | noise on the trailing edge could fire the discriminator twice | none needed if no hit fires twice | `make hysteresis`: 20 hits each of 2000 and 10000 e- at tt with seeded noise at IN sized from .noise, OUT pulses counted per hit (docs/records/hysteresis.md) | Met. `make hysteresis` (docs/records/hysteresis.md, commit bea93a6): 20 hits each of 2000 and 10000 e- at tt with seeded noise of 140 e- rms at IN sized from the noise bench (128 e- rms measured in the quiet stretch): at most one OUT pulse per hit, no hit fired twice and none was missed. A run of the same bench on commit 0955e13's channel with three times the noise made 2 of 3 hits of 2000 e- fire twice, which shows that the count works |
 | X | Crossed corners | corners between the locked ones: ss 0 C 1.32 V; ff 70 C 1.08 and 1.32 V; sf and fs at 0, 27 and 70 C; transistors against passives | mended at the cause where a case failed: the integrating pair at W/L 1, 200 Newton iterations a point in the dac bench, a repeated trial in the threshold search | `make crossings` (docs/records/crossings.md); the failures that it found, with their causes, in docs/design-notes.md | Met (docs/records/crossings.md, commit a61cb88): every row of the benches run there is met at all eleven crossings, with the headroom bench at both ends of temperature and supply at each: t_fire at most 19.5 ns, tot_leakage at most 8.3 %, baseline_after_hit at most 52.7 e-, dac_dnl at most 0.17 LSB and dac_range at least 1285 e-, phase margins at least 63 deg, start-up at most 166 us, krum_window at least 0.19 V, saturation_margin at least 32.6 mV. The two cases the first record (commit 5185749) left open were mended: xib at fs, 70 C, 1.08 V is now 52.8 mV past its bar, after the integrating pair went from 8u/2u to 2u/2u; the dac bench at ss, 0 C, 1.32 V converges with 200 Newton iterations a sweep point; and the threshold search at that crossing repeats a trial 2 uV higher where ngspice found no operating point (docs/design-notes.md, Crossings) |
 | X2 | A record that drops unmeasured rows | the first crossings record of commit bea93a6 said "Rows missed: 0" while hit, tot and twohit had no figure at any crossing, because signoff sim keeps none of a row's figures when one run fails and the record was built from the figures alone | albpixelfront/records.py reads signoff sim's "not measured" lines and lists each such row with its reason, counted as missed | tests/test_reports.py (test_record_lists_a_row_without_figures_as_missed); the crossings record of commit a61cb88, rerun after the fix | Met: the rerun lists every row at every crossing, none unmeasured |
+
+## Review of the repaired channel
+
+The channel of the corners issue was read again before the model and the
+drawn channel were built on it: its netlists, the corner, crossing and
+mismatch records, and the extracted waveforms of the model bench's 10000 e-
+hit at each corner (benches/model_hit.sp writes the amplifier output and OUT).
+
+| # | finding | failing case | fix | test or run | status |
+|---|---|---|---|---|---|
+| M1 | The wire loads between blocks were estimates, low on two nets | the first drawn channel (54.97 x 39.95 um) put 25.5 fF on the CSA output against the 5 fF estimate (10.3 fF of it between blocks) and 9.8 fF on TB against 3 fF; the gain at the discriminator input fell from 22.0 to 19.7 uV/e- | the drawn channel is simulated in every channel bench; the compact floorplan brought the CSA output to 21.9 fF, TB to 7.0 fF; the stability and discriminator-delay benches carry the between-block part (IN 2.8, CSA output 6.7, TA 1.35, TB 1.8 fF) | CI's `signoff run` on the extracted channel; `make extract` | Met: every binding row on the extracted channel at the four corners (README's table). t_fire stayed 16.7 ns at tt |
+| M2 | The model's gain read off a small pulse | an instant tanh return made the 1000 e- pulse lose 25 % in its rise, so the fitted gain (29.4 uV/e-) overshot the 10000 e- peak by 23 %, and a too-fast fall cancelled it in time over threshold (3.2 % at tt) | the return's lag (9 to 19 ns), fitted from the Krummenacher block run, in the model | row model_tot at every corner; the datasheet's TOT against charge | Met: 0.3 to 1.0 %. Open: the model is 14 % short at 2000 e- (datasheet), where the lag and the discriminator's delays weigh most |
+| M3 | The return current is Ik - Ib_ref, not Ik/2 | at balance Mb carried 16.1 nA and Ma 9.8 nA of a 25.9 nA tail at tt: Mb's drain at VDD against Ma's at F, with channel-length modulation at L = 1 um | kept: 208 ns at 10000 e- suits the counter, and the row holds the return to Ik - Ib_ref | row dr1_return_current (0.85 to 1.15) | Met: 0.94 to 0.96 |
+| M4 | The baseline undershoots after a large hit | tt: the amplifier output 9.4 mV (about 470 e-) under its baseline 70 ns after OUT falls on a 10000 e- hit; 11.3 mV at fast_cold; within 0.3 mV by 800 ns | none in this issue: a hit under about 1500 e- within some 300 ns of a large hit's end fires late or not at all, which sets the counter's dead time; the specification states no count rate | the model bench prints undershoot_e at each corner; row baseline_after_hit holds 1 us after a 20000 e- hit | Open, reported |
+| M5 | Analog power at fast_cold | 20.4 uW on the extracted channel at fast_cold | none: the specification's power row is at typical, 1.2 V and 27 C, where it is 17.2 uW | the power bench at the four corners (`signoff sim ... power`) | Reported |
+| M6 | Time over threshold moves from pixel to pixel | 11.9 % rms at 10000 e- over 30 seeds at tt, from one tail unit and a weak-inversion return pair | none: a per-pixel calibration of time over threshold takes it out | `make totspread` (docs/records/totspread.md) | Reported |
+| M7 | The channel does not fit half a pixel | 55.00 x 34.61 um against 55 x 27.5 um | three attempts (docs/design-notes.md, "Channel area") | signoff/pending, channel_area | Out of reach: the blocks drawn apart take 1822 um2 of 1512.5 |
+| M8 | The model's leakage shift | the model moves time over threshold by 2.4 % between 0 and 10 nA at slow_hot, the transistors by 6.3 % | none yet: the model carries leakage through the return and the baseline only | README's table, row tot_leakage | Open, reported |
+
