@@ -40,7 +40,7 @@ result. The circuit is spice/krum.spice; its block diagram is in the README.
 | leakage compensation's high-pass corner | 24 kHz (slow_cold) to 188 kHz (fast_cold), 75 kHz at tt | model bench's fit of the amplifier's transfer, same file |
 | time over threshold at 10000 e-, 0 to 10 nA of leakage | moves by at most 7.0 % | row tot_leakage, CI run of 3f9b99a |
 | baseline 1 us after a 20000 e- hit | at most 23.7 e- | row baseline_after_hit, same run |
-| time over threshold at 10000 e- over 30 mismatch samples | 11.9 % rms | docs/records/totspread.md |
+| time over threshold at 10000 e- over 30 mismatch samples | 11.0 % rms | docs/records/totspread.md |
 | trim range about mid-scale, least over the corners | 1221 e- (fast_cold) | row dac_range, CI run of 3f9b99a |
 | trim step at the discriminator input | 3.5 to 4.5 mV per code | model bench at each corner |
 

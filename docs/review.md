@@ -47,7 +47,7 @@ hit at each corner (benches/model_hit.sp writes the amplifier output and OUT).
 | M3 | The return current is Ik - Ib_ref, not Ik/2 | at balance Mb carried 16.1 nA and Ma 9.8 nA of a 25.9 nA tail at tt: Mb's drain at VDD against Ma's at F, with channel-length modulation at L = 1 um | kept: 208 ns at 10000 e- suits the counter, and the row holds the return to Ik - Ib_ref | row dr1_return_current (0.85 to 1.15) | Met: 0.94 to 0.96 |
 | M4 | The baseline undershoots after a large hit | tt: the amplifier output 9.4 mV (about 470 e-) under its baseline 70 ns after OUT falls on a 10000 e- hit; 11.3 mV at fast_cold; within 0.3 mV by 800 ns | none in this issue: a hit under about 1500 e- within some 300 ns of a large hit's end fires late or not at all, which sets the counter's dead time; the specification states no count rate | the model bench prints undershoot_e at each corner; row baseline_after_hit holds 1 us after a 20000 e- hit | Open, reported |
 | M5 | Analog power at fast_cold | 20.4 uW on the extracted channel at fast_cold | none: the specification's power row is at typical, 1.2 V and 27 C, where it is 17.2 uW | the power bench at the four corners (`signoff sim ... power`) | Reported |
-| M6 | Time over threshold moves from pixel to pixel | 11.9 % rms at 10000 e- over 30 seeds at tt, from one tail unit and a weak-inversion return pair | none: a per-pixel calibration of time over threshold takes it out | `make totspread` (docs/records/totspread.md) | Reported |
+| M6 | Time over threshold moves from pixel to pixel | 11.0 % rms at 10000 e- over 30 seeds at tt, from one tail unit and a weak-inversion return pair | none: a per-pixel calibration of time over threshold takes it out | `make totspread` (docs/records/totspread.md) | Reported |
 | M7 | The channel does not fit half a pixel | 55.00 x 34.61 um against 55 x 27.5 um | three attempts (docs/design-notes.md, "Channel area") | signoff/pending, channel_area | Out of reach: the blocks drawn apart take 1822 um2 of 1512.5 |
 | M8 | The model's leakage shift | the model moves time over threshold by 2.4 % between 0 and 10 nA at slow_hot, the transistors by 6.3 % | none yet: the model carries leakage through the return and the baseline only | README's table, row tot_leakage | Open, reported |
 
