@@ -16,8 +16,10 @@ DRAWN := $(filter-out picture drawing routing channel,$(DRAWN))
 typ:
 	$(SIGNOFF) sim $(CONFIG) hit noise power --corner tt
 
-# what CI runs
-test: unit layout signoff
+# what CI runs: the unit tests beside the layout, then the sign-off
+test:
+	$(MAKE) -j2 unit layout
+	$(MAKE) signoff
 
 # the drawn blocks, then the channel from them: build/gds/CELL.gds
 layout:
@@ -45,11 +47,21 @@ pictures: layout
 unit:
 	$(PYTHON) -m pytest -q -n auto tests
 
+# the channel's configuration in the background, the small ones beside it:
+# the channel's run is bound by its cores, and the others fill its tail
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@echo "signoff run $(CONFIG) (its report follows the others)"
+	@$(SIGNOFF) run $(CONFIG) > build/signoff-channel.log 2>&1 & channel=$$!; \
+	status=0; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	wait $$channel || status=1; \
+	echo "signoff run $(CONFIG)"; \
+	cat build/signoff-channel.log; \
+	exit $$status
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
