@@ -25,7 +25,7 @@ result. The circuit is spice/krum.spice; its block diagram is in the README.
 | integrator | the pair itself drives the compensation gate | a second pair (xia/xib) on the same followers, with its own mirror load, drives Ckf (0.5 pF), and is held balanced while OUT is high | the return pair's imbalance during a hit no longer discharges Ckf, so the baseline comes back at once after a large hit |
 | mirror ratios | tail 2Ib, so the return is Ib, half the tail | tail Ik is one 1u/5u unit on a 25-unit diode fed with 0.6 uA (about 25 nA); the return is Ik less Mb's standing current | Mb's drain sits at VDD and Ma's at F, so at L = 1 um channel-length modulation gives Mb more than half the tail at balance |
 | compensation gate filter | the capacitor on M2's gate alone | Ckf, then 300 kohm of rhigh and 150 fF (3.5 MHz) to M2's gate; M2 is 0.15u/10u in strong inversion | keeps the integrating pair's noise off M2, which is still the largest noise source at the amplifier output |
-| threshold trim | not part of the feedback | the baseline is VREF plus the integrating pair's and followers' offset, so the trim DAC has to cover that spread too | the untrimmed spread is about 230 to 265 e- rms, and the trim reaches more than four sigma of it |
+| threshold trim | not part of the feedback | the baseline is VREF plus the integrating pair's and followers' offset, so the trim DAC has to cover that spread too | the untrimmed spread is 283 e- rms over the CI run's 30 seeds, and the trim reaches more than four sigma of it |
 
 ## Figures
 
@@ -35,13 +35,13 @@ result. The circuit is spice/krum.spice; its block diagram is in the README.
 | every transistor's Vds past its saturation bar, least | 32.6 mV (slow_cold, 0 C, 1.08 V) | row saturation_margin, same run |
 | tail current Ik, tt | 25.9 nA | model bench at tt (return block run, tail replica) |
 | Mb's standing current Ib_ref, tt | 16.1 nA | same run (replica of Mb at its operating voltages) |
-| return current, OUT 150 mV over its balance, against Ik - Ib_ref | 9.22 nA against 9.73 nA (0.95) at tt; 0.94 to 0.96 at the four corners | row dr1_return_current, model bench at each corner |
+| return current, OUT 150 mV over its balance, against Ik - Ib_ref | 9.22 nA against 9.73 nA (0.95) at tt; 0.94 to 0.96 at the four corners | row dr1_return_current, CI run of 37a84f1 |
 | return's linear range a (Ir tanh(V/a)) and lag | 59 to 72 mV and 9 to 19 ns over the corners | model bench at each corner, albpixelfront/model_parameters.json |
 | leakage compensation's high-pass corner | 24 kHz (slow_cold) to 188 kHz (fast_cold), 75 kHz at tt | model bench's fit of the amplifier's transfer, same file |
-| time over threshold at 10000 e-, 0 to 10 nA of leakage | moves by at most 7.0 % | row tot_leakage, CI run of 3f9b99a |
-| baseline 1 us after a 20000 e- hit | at most 23.7 e- | row baseline_after_hit, same run |
+| time over threshold at 10000 e-, 0 to 10 nA of leakage | moves by at most 7.2 % (slow_hot) | row tot_leakage, CI run of 37a84f1, the drawn channel |
+| baseline 1 us after a 20000 e- hit | at most 31.9 e- (slow_cold) | row baseline_after_hit, same run |
 | time over threshold at 10000 e- over 30 mismatch samples | 11.0 % rms | docs/records/totspread.md |
-| trim range about mid-scale, least over the corners | 1221 e- (fast_cold) | row dac_range, CI run of 3f9b99a |
+| trim range about mid-scale, least over the corners | 1238 e- (fast_cold) | row dac_range, same run |
 | trim step at the discriminator input | 3.5 to 4.5 mV per code | model bench at each corner |
 
 The return current's spread over mismatch (last rows but two) comes from a

@@ -12,7 +12,7 @@ a run of this project. Status is as of the runs named in each row.
 | DR1 | Krummenacher pair without drain-source voltage | The return device's drain is F, one PMOS Vsg above IN, joined to IN by a PMOS diode (spice/krum.spice); the headroom bench prints F less the tail (row krum_window of signoff/headroom.toml) at the four corners with temperature and supply at both ends, and `make headroom` writes docs/headroom.md; the model bench's Krummenacher block run sets the return current with OUT 150 mV over its balance against Ik - Ib_ref from replicas of the tail and of Mb at their operating voltages (row dr1_return_current) | Met, see R1 and the README's table: the return is 0.94 to 0.96 of Ik - Ib_ref at the four corners (model bench on the drawn channel, see M3) |
 | DR2 | CSA output load three times the plan | hit bench at every corner (rows t_fire_typ, t_fire) on the extracted amplifier, Krummenacher, discriminator and DAC with the estimated wire loads between blocks; the calibration prints the gain it divides by (gain_uv_per_e) | Met on the extracted core, see README.md's table |
 | DR3 | Bias-chain noise in the CSA load | RC low-pass (rhigh, cap_cmim) on VBP and VBPB inside the CSA; the noise bench's post script prints the ten largest device contributions at every corner | Met: no bias device is among the ten largest at tt. The largest is the Krummenacher's compensation device (24.4 % of the output noise power at tt, CI run of commit b2ccfd0, where the extracted devices carry numbers, xch.xkrum.x2) |
-| DR4 | Discriminator release stretches TOT | follower clamps and a gated restorer in spice/disc.spice; hit and tot print fire_delay_ns and release_delay_ns; the model carries fire and release delays against the input slope, fitted from a discriminator block run at each corner (benches/model_disc.sp) | Met: the model's time over threshold at 10000 e- is within 0.3 to 1.0 % of the transistors' at the four corners (row model_tot) |
+| DR4 | Discriminator release stretches TOT | follower clamps and a gated restorer in spice/disc.spice; hit and tot print fire_delay_ns and release_delay_ns; the model carries fire and release delays against the input slope, fitted from a discriminator block run at each corner (benches/model_disc.sp) | Met: the model's time over threshold at 10000 e- is within 1.2 to 2.6 % of the transistors' on the drawn channel at the four corners (row model_tot, CI run of 37a84f1) |
 | DR5 | Benches at an unchecked operating point | benches/opcheck.spice, included by every channel bench: op, a 3 us settling run, baseline within 1 mV, KF drift under 0.1 mV/us, the integrating pair's gates within 20 mV of each other, OUT low; a bench prints no figure otherwise. The pair's balance is read from node voltages, since an extracted netlist renumbers its devices | Met in every bench |
 | DR6 | "Did not fire" read from a stale measure | firing from the maximum of OUT over the window in every deck and in albpixelfront.measure.fired; tests/test_measure.py feeds a quiet record after one that fired, and a record that stops short | Met |
 | DR7 | Nets between blocks never extracted | the channel is drawn whole (layout/channel.py) and is the models configuration's one cell for the channel benches, extracted flat; the estimates of spice/channel.spice are gone; `make extract` prints each net's wiring (python3 -m albpixelfront.wiring) | Met, see M1: the estimates were low on the CSA output and on TB |
@@ -27,7 +27,7 @@ a run of this project. Status is as of the runs named in each row.
 | R2 | A hit is lost after a large one | tt, 10 nA: the CSA output 6.4 mV (about 290 e-) low 1 us after a 20000 e- hit, and a 1300 e- hit there does not fire | The integrator has a pair of its own, and while the discriminator fires its Mb gate is switched to the reference side, so KF keeps its charge; the hold comes from OUT through a capacitor, so no DC analysis sees it, and lapses by itself 1 to 6 us into an OUT that stays high | benches/twohit.sp (shift at 0.5, 1 and 2 us, and whether a 1300 e- hit there fires); row baseline_after_hit, at most 100 e- at 1 us at every corner | Met. Shift 1 us after the hit 4.6 to 23.7 e- at the four corners, and the near-threshold hit fires at 1 us at every corner (CI run of commit bac4479); at most 52.7 e- at the eleven crossings (docs/records/crossings.md, commit a61cb88). 0.5 us after the hit the return of the 20000 e- hit is not over yet (96 to 610 e-, and the hit does not fire at slow_cold and slow_hot), which no row judges |
 | R3 | The global threshold is off centre | VTHR = baseline + the 1000 e- peak fired the typical circuit at 1225 e- at code 8 | benches/threshold.spice bisects VTHR until 1000 e- (true charge) just fires at code 8 at each deck's own corner, and the trim search does the same in the typical circuit; the first cut's untrimmed mean sat 114 e- over the typical circuit by the draw of its 30 seeds (seeds 31 to 60 give 1109 e-, docs/design-notes.md) | every channel bench prints vthr_found and thr_found_e; docs/records/mismatch.md | Met. The charge scan gives 1003.1 e- at the four corners (CI run of commit bac4479); untrimmed mean 982.5 e- over the 100 samples of `make mc`, 17.5 e- from 1000 e- against half an LSB of 93.6 e- (dac_range 1404 e- at tt), trimmed mean 997.3 e- (docs/records/mismatch.md, commit bea93a6) |
 | R4 | The untrimmed spread is 447 e- rms; the trim reaches 2.2 sigma | 30 samples at tt, commit 39339b3 | no current ratio sets the baseline any more (the integrator's own pair and mirror); larger followers | `make spread` (one matched group's mismatch at a time, docs/records/spread.md); the CI run's 30 samples; row dac_range at every corner | Met. Untrimmed spread 264.9 e- rms over the 100 samples of `make mc` (docs/records/mismatch.md, commit bea93a6), under 300 e-, and dac_range at least 1221 e- at the four corners (fast_cold, docs/records/corners.md), 4.6 sigma. The groups, one at a time, add to 4.46 mV (198 e-) rms: the discriminator's input pair 43 %, the Krummenacher integrating pair 33 % since it went to W/L 1 for headroom (see X), the followers 12 % (docs/records/spread.md, commit bea93a6). The 100-sample sigma is a third above the groups' sum; 20 seeds a group leave each group's sigma uncertain by about 16 %, which does not explain the whole gap, and its cause is not found yet |
-| R5 | CI too slow | 31 minutes on 8 cores, trim samples 265 to 408 s | trim: hits of 90 ns from the operating point, sources driven by alter, trip points only about the code picked; dac bench: codes set by alter, one sweep about each predicted trip (docs/design-notes.md) | the same seeds at tt with commit 386440e's (or 4bc86ee's) bench and command and with this one's, one after the other, CPU seconds (user and system) | The halving of a trim and a dac sample is met; `.ci/run`'s time sits at the 20-minute mark (below). The trim search: 78.8 and 84.1 s against 18.4 and 21.6 s (seeds 1 and 2, quiet machine, the search as of commit 8b9a67c), 103 to 135 s against 24 to 36 s (seeds 1 to 3, loaded machine, final search). A whole trim sample now also measures its trimmed threshold at the four ends of temperature and supply: 106.1 s against 69.2 s (seed 1, commit 4bc86ee against this one, loaded machine). One dac sample: 28 to 33 s against 7 to 16 s (seeds 1 to 4, quiet machine), 33.6 s against 14.3 s (seed 1, 4bc86ee against this one). `.ci/run` with the drawn core: 17 min 37 s wall and 117 core-minutes on 8 idle cores (CI run of commit 3f9b99a), under 20 minutes, but 20 min 34 s and 137 core-minutes for the same work on commit 1aafee2, so on this machine it sits at the 20-minute mark rather than safely under it; README.md has the breakdown. A trim sample now takes about 2 minutes of one core here (122 s on commit a61cb88, 132 s on commit 4e5eddb, side by side), so the 69.2 s above was not reproduced on this machine |
+| R5 | CI too slow | 31 minutes on 8 cores, trim samples 265 to 408 s | trim: hits of 90 ns from the operating point, sources driven by alter, trip points only about the code picked; dac bench: codes set by alter, one sweep about each predicted trip (docs/design-notes.md) | the same seeds at tt with commit 386440e's (or 4bc86ee's) bench and command and with this one's, one after the other, CPU seconds (user and system) | The halving of a trim and a dac sample is met; `.ci/run`'s time sits at the 20-minute mark (below). The trim search: 78.8 and 84.1 s against 18.4 and 21.6 s (seeds 1 and 2, quiet machine, the search as of commit 8b9a67c), 103 to 135 s against 24 to 36 s (seeds 1 to 3, loaded machine, final search). A whole trim sample now also measures its trimmed threshold at the four ends of temperature and supply: 106.1 s against 69.2 s (seed 1, commit 4bc86ee against this one, loaded machine). One dac sample: 28 to 33 s against 7 to 16 s (seeds 1 to 4, quiet machine), 33.6 s against 14.3 s (seed 1, 4bc86ee against this one). `.ci/run` with the drawn core: 17 min 37 s wall and 117 core-minutes on 8 idle cores (CI run of commit 3f9b99a), under 20 minutes, but 20 min 34 s and 137 core-minutes for the same work on commit 1aafee2, so on this machine it sits at the 20-minute mark rather than safely under it; README.md has the breakdown. A trim sample now takes about 2 minutes of one core here (122 s on commit a61cb88, 132 s on commit 4e5eddb, side by side), so the 69.2 s above was not reproduced on this machine. On the drawn channel (commit 37a84f1) `.ci/run` takes 26.0 min and 185 core-minutes, over the 20-minute aim: the channel's configuration is bound by its 11,000 core-seconds (30 trim samples of 190 s, 34 dac runs of 65 s, the model bench's 500 s), and the flat extraction made each trim sample about a third slower; KLU instead of the default solver gave no gain (two trim and dac samples, 471 s against 481 s of CPU). Open, in signoff/pending (ci_time) |
 | R6 | Saturation margins at the slow corners | xkrum.xtail 2 mV, xcsa.xm4 20 mV, xdisc.xm2a 6 mV past the bar | booster source twice as wide; Krummenacher tail units in weak inversion and followers resized; discriminator redrawn for headroom | row saturation_margin (signoff/headroom.toml); docs/headroom.md; docs/records/crossings.md | Met. Least margin 32.6 mV (xcsa.xm4 at ss, 0 C, 1.08 V) over the four corners at both ends of temperature and supply (docs/records/corners.md, commit bea93a6) and over the crossings (docs/records/crossings.md) |
 | R7 | No hysteresis | noise on the trailing edge could fire the discriminator twice | none needed if no hit fires twice | `make hysteresis`: 20 hits each of 2000 and 10000 e- at tt with seeded noise at IN sized from .noise, OUT pulses counted per hit (docs/records/hysteresis.md) | Met. `make hysteresis` (docs/records/hysteresis.md, commit bea93a6): 20 hits each of 2000 and 10000 e- at tt with seeded noise of 140 e- rms at IN sized from the noise bench (128 e- rms measured in the quiet stretch): at most one OUT pulse per hit, no hit fired twice and none was missed. A run of the same bench on commit 0955e13's channel with three times the noise made 2 of 3 hits of 2000 e- fire twice, which shows that the count works |
 | X | Crossed corners | corners between the locked ones: ss 0 C 1.32 V; ff 70 C 1.08 and 1.32 V; sf and fs at 0, 27 and 70 C; transistors against passives | mended at the cause where a case failed: the integrating pair at W/L 1, 200 Newton iterations a point in the dac bench, a repeated trial in the threshold search | `make crossings` (docs/records/crossings.md); the failures that it found, with their causes, in docs/design-notes.md | Met (docs/records/crossings.md, commit a61cb88): every row of the benches run there is met at all eleven crossings, with the headroom bench at both ends of temperature and supply at each: t_fire at most 19.5 ns, tot_leakage at most 8.3 %, baseline_after_hit at most 52.7 e-, dac_dnl at most 0.17 LSB and dac_range at least 1285 e-, phase margins at least 63 deg, start-up at most 166 us, krum_window at least 0.19 V, saturation_margin at least 32.6 mV. The two cases the first record (commit 5185749) left open were mended: xib at fs, 70 C, 1.08 V is now 52.8 mV past its bar, after the integrating pair went from 8u/2u to 2u/2u; the dac bench at ss, 0 C, 1.32 V converges with 200 Newton iterations a sweep point; and the threshold search at that crossing repeats a trial 2 uV higher where ngspice found no operating point (docs/design-notes.md, Crossings) |
@@ -42,10 +42,10 @@ hit at each corner (benches/model_hit.sp writes the amplifier output and OUT).
 
 | # | finding | failing case | fix | test or run | status |
 |---|---|---|---|---|---|
-| M1 | The wire loads between blocks were estimates, low on two nets | the first drawn channel (54.97 x 39.95 um) put 25.5 fF on the CSA output against the 5 fF estimate (10.3 fF of it between blocks) and 9.8 fF on TB against 3 fF; the gain at the discriminator input fell from 22.0 to 19.7 uV/e- | the drawn channel is simulated in every channel bench; the compact floorplan brought the CSA output to 21.9 fF, TB to 7.0 fF; the stability and discriminator-delay benches carry the between-block part (IN 2.8, CSA output 6.7, TA 1.35, TB 1.8 fF) | CI's `signoff run` on the extracted channel; `make extract` | Met: every binding row on the extracted channel at the four corners (README's table). t_fire stayed 16.7 ns at tt |
-| M2 | The model's gain read off a small pulse | an instant tanh return made the 1000 e- pulse lose 25 % in its rise, so the fitted gain (29.4 uV/e-) overshot the 10000 e- peak by 23 %, and a too-fast fall cancelled it in time over threshold (3.2 % at tt) | the return's lag (9 to 19 ns), fitted from the Krummenacher block run, in the model | row model_tot at every corner; the datasheet's TOT against charge | Met: 0.3 to 1.0 %; from 2000 to 20000 e- at tt the model is within 3 % of the transistors (docs/datasheet.md, `make datasheet` on 1fc5e19) |
+| M1 | The wire loads between blocks were estimates, low on two nets | the first drawn channel (54.97 x 39.95 um) put 25.5 fF on the CSA output against the 5 fF estimate (10.3 fF of it between blocks) and 9.8 fF on TB against 3 fF; the gain at the discriminator input fell from 22.0 to 19.7 uV/e- | the drawn channel is simulated in every channel bench; the compact floorplan brought the CSA output to 21.9 fF, TB to 7.0 fF; the stability and discriminator-delay benches carry the between-block part (IN 2.8, CSA output 6.7, TA 1.35, TB 1.8 fF) | CI's `signoff run` on the extracted channel; `make extract` | Met: every binding row on the extracted channel at the four corners (README's table, CI run of 37a84f1); t_fire 16.5 ns at tt |
+| M2 | The model's gain read off a small pulse | an instant tanh return made the 1000 e- pulse lose 25 % in its rise, so the fitted gain (29.4 uV/e-) overshot the 10000 e- peak by 23 %, and a too-fast fall cancelled it in time over threshold (3.2 % at tt) | the return's lag (9 to 19 ns), fitted from the Krummenacher block run, in the model | row model_tot at every corner; the datasheet's TOT against charge | Met: 1.2 to 2.6 % (CI run of 37a84f1); from 2000 to 20000 e- at tt the model is within 3 % of the transistors (docs/datasheet.md, `make datasheet` on 1fc5e19) |
 | M3 | The return current is Ik - Ib_ref, not Ik/2 | at balance Mb carried 16.1 nA and Ma 9.8 nA of a 25.9 nA tail at tt: Mb's drain at VDD against Ma's at F, with channel-length modulation at L = 1 um | kept: 208 ns at 10000 e- suits the counter, and the row holds the return to Ik - Ib_ref | row dr1_return_current (0.85 to 1.15) | Met: 0.94 to 0.96 |
-| M4 | The baseline undershoots after a large hit | tt: the amplifier output 9.4 mV (about 470 e-) under its baseline 70 ns after OUT falls on a 10000 e- hit; 11.3 mV at fast_cold; within 0.3 mV by 800 ns | none in this issue: a hit under about 1500 e- within some 300 ns of a large hit's end fires late or not at all, which sets the counter's dead time; the specification states no count rate | the model bench prints undershoot_e at each corner; row baseline_after_hit holds 1 us after a 20000 e- hit | Open, reported |
+| M4 | The baseline undershoots after a large hit | tt: the amplifier output 9.4 mV (about 470 e-) under its baseline 70 ns after OUT falls on a 10000 e- hit, 11.3 mV at fast_cold, on the first drawn channel (model bench, commit 28f8c03); within 0.3 mV by 800 ns | none in this issue: a hit under about 1500 e- within some 300 ns of a large hit's end fires late or not at all, which sets the counter's dead time; the specification states no count rate | the model bench prints undershoot_e at each corner; row baseline_after_hit holds 1 us after a 20000 e- hit | Open, reported: 251 to 348 e- on the compact channel (slow_cold to fast_cold, CI run of 37a84f1) |
 | M5 | Analog power at fast_cold | 20.4 uW on the extracted channel at fast_cold | none: the specification's power row is at typical, 1.2 V and 27 C, where it is 17.2 uW | the power bench at the four corners (`signoff sim ... power`) | Reported |
 | M6 | Time over threshold moves from pixel to pixel | 11.0 % rms at 10000 e- over 30 seeds at tt, from one tail unit and a weak-inversion return pair | none: a per-pixel calibration of time over threshold takes it out | `make totspread` (docs/records/totspread.md) | Reported |
 | M7 | The channel does not fit half a pixel | 55.00 x 34.61 um against 55 x 27.5 um | three attempts (docs/design-notes.md, "Channel area") | signoff/pending, channel_area | Out of reach: the blocks drawn apart take 1822 um2 of 1512.5 |
