@@ -1,15 +1,11 @@
-"""Wire capacitance of the channel's nets between blocks.
-
-Reads the channel's extracted netlist and sums, for each net, every
-extracted wiring capacitor with the net at one end (to the supplies and to
-every other net), against the wire-load MIMs that stood in for the drawn
-wiring in spice/channel.spice.
-
-    python -m albpixelfront.wiring [build/extracted/channel.spice]
-"""
+"""Wire capacitance of the channel's nets between blocks."""
 
 import sys
 from pathlib import Path
+
+# Each net's figure sums every extracted wiring capacitor with the net at one
+# end, to the supplies and to every other net, set beside the wire-load MIMs
+# that stood in for the drawn wiring before the channel was drawn.
 
 # the removed estimates, as the MIMs' values
 ESTIMATES_FF = {"IN": 10.0, "csaout": 5.0, "ta": 3.0, "tb": 3.0}

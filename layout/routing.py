@@ -1,12 +1,12 @@
-# Grid router for the channel's wires between blocks
-# A net is routed pin to pin on Metal1 to Metal4 over a 0.1 um grid. Every
-# shape already drawn on a layer blocks the grid there, grown by the wire's
-# half width and the metal spacing, except the shapes of the net itself.
+# Grid router for the channel's wires
 import heapq
 
 import numpy
 import pya
 
+# A net is routed pin to pin on Metal1 to Metal4 over a 0.1 um grid. Every
+# shape already drawn on a layer blocks the grid there, grown by the wire's
+# half width and the metal spacing, except the shapes of the net itself.
 GRID = 0.1
 METALS = ["m1", "m2", "m3", "m4"]
 NUMBERS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0),

@@ -72,7 +72,7 @@ instance name. The schematic figures come from `make schematic`
 (docs/records/schematic.md, on the commit it names); since the channel is
 drawn, its schematic carries no estimate of the wiring between blocks, so
 they show what the wiring costs (t_fire 10.3 ns on the schematic against
-16.7 ns extracted at tt). The model's figures come from the model bench of
+16.5 ns extracted at tt). The model's figures come from the model bench of
 the same CI run (albpixelfront/model_bench.py). Each drawn
 block, and the channel, has its own configuration (signoff/BLOCK.toml, kind
 analog) with zero DRC errors, an LVS match and one row on the cell alone.
