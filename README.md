@@ -210,6 +210,8 @@ trim samples take about 190 s each and the 34 runs of the dac bench about
 sample about a third slower than the block extractions did. The unit tests
 run beside `make layout`, and the small configurations beside the channel's;
 the run of commit bbc792f, which ran them one after another, took 27 min
-27 s and 178 core-minutes. A 2-core machine needs about 185/2, some 95
-minutes, within CI's 120-minute cap.
+27 s and 178 core-minutes. The run of commit 0f5333e, whose changes since
+37a84f1 are comments and README text, took 24 minutes 12 s and 171
+core-minutes with the same figures. A 2-core machine needs about 171/2 to
+185/2, some 90 to 95 minutes, within CI's 120-minute cap.
 
