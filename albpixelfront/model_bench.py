@@ -13,7 +13,7 @@ import numpy as np
 
 from . import measure, model
 from .session import SessionError, osdi_files
-from .trim import drawn_channel, flat_nodes, spice_number
+from .trim import TrimError, drawn_channel, environment, flat_nodes, read_input, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -35,24 +35,6 @@ class BenchError(RuntimeError):
 
 def progress(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
-
-
-def _env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def _read(path, what):
-    path = Path(path).resolve()
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise BenchError(f"{what} {path}: {err.strerror}") from err
-    if not text.strip():
-        raise BenchError(f"{what} {path} is empty")
-    return path, text
 
 
 class Runner:
@@ -112,8 +94,9 @@ class Runner:
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
+        # a failed measure keeps no value and stops the figures that use it
         bad = [line for line in (result.stdout + result.stderr).splitlines()
-               if re.search(r"\bError\b|error:|[Tt]imestep too small|aborted", line)]
+               if re.search(r"\bError\b|error:|[Tt]imestep too small|aborted|\bfailed!", line)]
         if bad:
             raise BenchError(f"{name}: {bad[0].strip()}")
         figures = {}
@@ -237,9 +220,9 @@ def undershoot(wave, vdd):
 
 
 def run(args):
-    header, header_text = _read(_env("SIGNOFF_HEADER"), "header")
-    netlist, _ = _read(_env("SIGNOFF_NETLIST"), "netlist")
-    folder = Path(_env("SIGNOFF_DIR"))
+    header, header_text = read_input(environment("SIGNOFF_HEADER"), "header")
+    netlist, _ = read_input(environment("SIGNOFF_NETLIST"), "netlist")
+    folder = Path(environment("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     match = re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header_text)
@@ -394,7 +377,8 @@ def main(argv=None):
         return 0
     try:
         figures = run(None)
-    except (BenchError, SessionError, measure.MeasureError, model.ModelError, ValueError, OSError) as err:
+    except (BenchError, TrimError, SessionError, measure.MeasureError, model.ModelError, ValueError,
+            OSError) as err:
         print(f"model: error: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():

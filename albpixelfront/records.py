@@ -10,12 +10,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .results import ResultsError, margin, read_values
+from .results import FIGURE, ResultsError, margin, read_values
 from .headroom import revision
 
 CODES = 16
 SAMPLE = re.compile(r"sample (\d+)")
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 
 RECORDS = {

@@ -9,7 +9,8 @@ import numpy as np
 
 from . import measure
 from .session import Session, SessionError
-from .trim import Bench, TrimError, build_deck, code_bits, deck_params, inline_includes, _env, _read
+from .trim import (Bench, TrimError, build_deck, code_bits, deck_params, environment, inline_includes,
+                   read_input)
 
 ROOT = Path(__file__).resolve().parent.parent
 UNTRIMMED = 8
@@ -67,10 +68,10 @@ def trip(session, vdd, baseline):
 
 def main():
     try:
-        header, _ = _read(_env("SIGNOFF_HEADER"), "header")
-        _, netlist = _read(_env("SIGNOFF_NETLIST"), "netlist")
-        folder = Path(_env("SIGNOFF_DIR"))
-        vdd = float(_env("SIGNOFF_VDD"))
+        header, _ = read_input(environment("SIGNOFF_HEADER"), "header")
+        _, netlist = read_input(environment("SIGNOFF_NETLIST"), "netlist")
+        folder = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
         channel = (ROOT / "spice" / "channel.spice").read_text()
         bench_path = ROOT / "benches" / "trim_circuit.sp"
         bench = inline_includes(bench_path.read_text(), bench_path.parent)

@@ -516,14 +516,16 @@ def over_range(bench, code, vthr, estimate):
     return found
 
 
-def _env(name):
+def environment(name):
+    """A variable that signoff sets for a command bench."""
     value = os.environ.get(name)
     if not value:
         raise TrimError(f"{name} is not set")
     return value
 
 
-def _read(path, what):
+def read_input(path, what):
+    """Path and text of a file that a command bench needs."""
     path = Path(path).resolve()
     try:
         text = path.read_text()
@@ -535,15 +537,15 @@ def _read(path, what):
 
 
 def run(args):
-    header, header_text = _read(_env("SIGNOFF_HEADER"), "header")
-    netlist, netlist_text = _read(_env("SIGNOFF_NETLIST"), "netlist")
-    _, channel_text = _read(args.channel, "channel")
-    _, bench_text = _read(args.bench, "bench")
+    header, header_text = read_input(environment("SIGNOFF_HEADER"), "header")
+    netlist, netlist_text = read_input(environment("SIGNOFF_NETLIST"), "netlist")
+    _, channel_text = read_input(args.channel, "channel")
+    _, bench_text = read_input(args.bench, "bench")
     # the drawn channel, once a cell, comes with the netlist
     if re.search(r"(?im)^\.subckt\s+channel\s", netlist_text):
         channel_text = ""
     flat = drawn_channel(netlist_text)
-    folder = Path(_env("SIGNOFF_DIR"))
+    folder = Path(environment("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
 
     vdd = deck_params(header_text).get("vdd")

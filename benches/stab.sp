@@ -16,8 +16,9 @@ xdisc csaout vthr out vdd 0 vbnd ta tb disc
 xtdac t3 t2 t1 t0 ta tb vdd 0 vbpd tdac
 
 * wiring between the blocks, as the drawn channel's extraction less the
-* blocks' own (python3 -m albpixelfront.wiring): IN 2.8 fF, csaout 6.7, ta 1.35
-* and tb 1.8, the last two drawn as the smallest MIM (2 fF)
+* blocks' own (python3 -m albpixelfront.wiring after make extract on commit
+* 4201865): IN 2.8 fF, csaout 6.7, ta 1.35 and tb 1.8, the last two drawn as
+* the smallest MIM (2 fF)
 xwin in 0 cap_cmim w=1.37u l=1.37u
 xwout csaout 0 cap_cmim w=2.11u l=2.11u
 xwta ta 0 cap_cmim w=1.15u l=1.15u

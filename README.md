@@ -139,6 +139,7 @@ commands that made it, failures included:
 | tdac | spice/tdac.spice | 15 PMOS unit sources (40 nA) and the 4 units of their bias diode in one common-centroid row, switch pairs steering groups of 8/4/2/1 to TA or TB | layout/tdac.py, 17.9 x 19.8 um |
 | channel | spice/channel.spice | the top cell: the five blocks and the nets between them | layout/channel.py, 55.0 x 34.6 um |
 
+Sizes are those that `make layout` printed in the CI run of commit 0f5333e.
 layout/drawing.py holds the drawing calls that the block scripts share, and
 layout/routing.py the grid router that wires the channel. The channel places
 the DAC under the discriminator on the left and the amplifier beside the

@@ -728,11 +728,13 @@ model's ENC is 7 to 9 % under the transistors' through its own response
 (model bench on the drawn channel, commit 28f8c03).
 
 **Mb carries more than half the tail.** At balance the return pair's Mb
-carried 16.1 nA and Ma 9.8 nA of a 25.9 nA tail at tt, though their gates
+carried 16.1 nA and Ma 9.8 nA of a 25.9 nA tail at tt (a probe of the
+return block run on the extracted blocks, commit 6365197), though their gates
 differ by 4 mV: Mb's drain sits at VDD and Ma's at F, about 0.5 V lower, and
 at L = 1 um the channel-length modulation of that difference outweighs the
 offset. The return is therefore Ik - Ib_ref, 9.7 nA, not Ik/2. It is kept:
-the time over threshold it gives (208 ns at 10000 e-) sits well inside the
+the time over threshold it gives (208 ns at 10000 e-, model bench at tt on
+the drawn channel, commit 28f8c03) sits well inside the
 counter's range, and the model bench holds the return to Ik - Ib_ref at
 every corner (row dr1_return_current).
 
@@ -793,3 +795,20 @@ full-width VSS wire into a pad-sized via clearance (M2.b; wide wires narrow
 to pad width into their vias); a one-step Metal3 run under its area rule
 (M3.d; drawn pad-wide); the IN shield's Metal4 touching the Ckg tower pad
 (LVS short of kg to VSS; sheet shortened) and its vias off the 5 nm grid.
+
+**Benches that named the drawn channel's nets flat broke the schematic.**
+To reach the flat extraction's inner nets, opcheck.spice first named them
+xch.xkrum_kf; the schematic record of commit de4c5d2 then gave no figure for
+13 rows, since on the schematic the net is xch.xkrum.kf. signoff renames a
+deck's xdut.x1.n to xdut.x1_n by itself wherever the cell is extracted. Fix:
+the benches keep the schematic's names, and the two commands that build
+their own decks (trim and model bench) rename them alike when their netlist
+holds the channel flat (trim.flat_nodes, tests/test_trim.py).
+
+**The first model fault gave no figure.** Tying the Krummenacher tail line
+to VBND at the top level, judged by tot_fast_hot, left the tot bench with
+no figure: the return was so strong that a 1000 e- hit never fired and the
+threshold search stopped (`signoff sim ... tot` at fast_cold, 70 C, 1.32 V
+on a patched copy of commit 22fa986). A row that cannot be measured is an
+error, not a caught fault. Fix: the same slip is judged by the power row,
+which it misses by a measured 21.4 uW at tt.

@@ -32,17 +32,17 @@ result. The circuit is spice/krum.spice; its block diagram is in the README.
 | figure | value | run |
 |---|---|---|
 | return device's drain F over its tail, least over the corners and crossings | 0.19 V (fast devices, 70 C, 1.08 V), against a 0.1 V bar | row krum_window of signoff/headroom.toml, CI run of 3f9b99a; docs/headroom.md |
-| every transistor's Vds past its saturation bar, least | 32.6 mV (slow_cold, 0 C, 1.08 V) | row saturation_margin, same run |
-| tail current Ik, tt | 25.9 nA | model bench at tt (return block run, tail replica) |
-| Mb's standing current Ib_ref, tt | 16.1 nA | same run (replica of Mb at its operating voltages) |
+| every transistor's Vds past its saturation bar, least | 32.6 mV (slow_cold, 0 C, 1.08 V) | row saturation_margin, same run (unchanged in the CI run of 37a84f1) |
+| tail current Ik, tt | 25.9 nA | model bench of the CI run of 37a84f1 at tt (return block run's log, tail replica) |
+| Mb's standing current Ib_ref, tt | 16.2 nA | same run (replica of Mb at its operating voltages) |
 | return current, OUT 150 mV over its balance, against Ik - Ib_ref | 9.22 nA against 9.73 nA (0.95) at tt; 0.94 to 0.96 at the four corners | row dr1_return_current, CI run of 37a84f1 |
-| return's linear range a (Ir tanh(V/a)) and lag | 59 to 72 mV and 9 to 19 ns over the corners | model bench at each corner, albpixelfront/model_parameters.json |
-| leakage compensation's high-pass corner | 24 kHz (slow_cold) to 188 kHz (fast_cold), 75 kHz at tt | model bench's fit of the amplifier's transfer, same file |
+| return's linear range a (Ir tanh(V/a)) and lag | 59 to 72 mV and 9 to 19 ns over the corners | albpixelfront/model_parameters.json (make model-parameters on 4201865) |
+| leakage compensation's high-pass corner | 29 kHz (slow_cold) to 223 kHz (fast_cold), 96 kHz at tt | model bench's fit of the amplifier's transfer, same file |
 | time over threshold at 10000 e-, 0 to 10 nA of leakage | moves by at most 7.2 % (slow_hot) | row tot_leakage, CI run of 37a84f1, the drawn channel |
 | baseline 1 us after a 20000 e- hit | at most 31.9 e- (slow_cold) | row baseline_after_hit, same run |
 | time over threshold at 10000 e- over 30 mismatch samples | 11.0 % rms | docs/records/totspread.md |
 | trim range about mid-scale, least over the corners | 1238 e- (fast_cold) | row dac_range, same run |
-| trim step at the discriminator input | 3.5 to 4.5 mV per code | model bench at each corner |
+| trim step at the discriminator input | 3.5 to 4.5 mV per code | same file |
 
 The return current's spread over mismatch (last rows but two) comes from a
 single tail unit and a 2u/1u pair in weak inversion; it moves the time over

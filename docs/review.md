@@ -42,11 +42,11 @@ hit at each corner (benches/model_hit.sp writes the amplifier output and OUT).
 
 | # | finding | failing case | fix | test or run | status |
 |---|---|---|---|---|---|
-| M1 | The wire loads between blocks were estimates, low on two nets | the first drawn channel (54.97 x 39.95 um) put 25.5 fF on the CSA output against the 5 fF estimate (10.3 fF of it between blocks) and 9.8 fF on TB against 3 fF; the gain at the discriminator input fell from 22.0 to 19.7 uV/e- | the drawn channel is simulated in every channel bench; the compact floorplan brought the CSA output to 21.9 fF, TB to 7.0 fF; the stability and discriminator-delay benches carry the between-block part (IN 2.8, CSA output 6.7, TA 1.35, TB 1.8 fF) | CI's `signoff run` on the extracted channel; `make extract` | Met: every binding row on the extracted channel at the four corners (README's table, CI run of 37a84f1); t_fire 16.5 ns at tt |
+| M1 | The wire loads between blocks were estimates, low on two nets | the first drawn channel (54.97 x 39.95 um) put 25.5 fF on the CSA output against the 5 fF estimate (10.3 fF of it between blocks) and 9.8 fF on TB against 3 fF; the gain at the discriminator input fell from 22.0 to 19.7 uV/e- (hit bench at tt on that channel, tree of commit 22fa986) | the drawn channel is simulated in every channel bench; the compact floorplan brought the CSA output to 21.9 fF, TB to 7.0 fF; the stability and discriminator-delay benches carry the between-block part (IN 2.8, CSA output 6.7, TA 1.35, TB 1.8 fF) | CI's `signoff run` on the extracted channel; `make extract` | Met: every binding row on the extracted channel at the four corners (README's table, CI run of 37a84f1); t_fire 16.5 ns at tt. Beyond the corners, on the compact channel (commit a7734e0): hit and startup at ff, 70 C and at ss, 0 C, each at 1.08 and 1.32 V, t_fire 16.2 to 16.8 ns and start-up 27 to 186 us; the bias block's DAC line at ff, 70 C, 171 and 197 nA |
 | M2 | The model's gain read off a small pulse | an instant tanh return made the 1000 e- pulse lose 25 % in its rise, so the fitted gain (29.4 uV/e-) overshot the 10000 e- peak by 23 %, and a too-fast fall cancelled it in time over threshold (3.2 % at tt) | the return's lag (9 to 19 ns), fitted from the Krummenacher block run, in the model | row model_tot at every corner; the datasheet's TOT against charge | Met: 1.2 to 2.6 % (CI run of 37a84f1); from 2000 to 20000 e- at tt the model is within 3 % of the transistors (docs/datasheet.md, `make datasheet` on 1fc5e19) |
-| M3 | The return current is Ik - Ib_ref, not Ik/2 | at balance Mb carried 16.1 nA and Ma 9.8 nA of a 25.9 nA tail at tt: Mb's drain at VDD against Ma's at F, with channel-length modulation at L = 1 um | kept: 208 ns at 10000 e- suits the counter, and the row holds the return to Ik - Ib_ref | row dr1_return_current (0.85 to 1.15) | Met: 0.94 to 0.96 |
+| M3 | The return current is Ik - Ib_ref, not Ik/2 | at balance Mb carried 16.1 nA and Ma 9.8 nA of a 25.9 nA tail at tt (a probe of the return block run on the extracted blocks, commit 6365197): Mb's drain at VDD against Ma's at F, with channel-length modulation at L = 1 um | kept: 208 ns at 10000 e- suits the counter, and the row holds the return to Ik - Ib_ref | row dr1_return_current (0.85 to 1.15) | Met: 0.94 to 0.96 |
 | M4 | The baseline undershoots after a large hit | tt: the amplifier output 9.4 mV (about 470 e-) under its baseline 70 ns after OUT falls on a 10000 e- hit, 11.3 mV at fast_cold, on the first drawn channel (model bench, commit 28f8c03); within 0.3 mV by 800 ns | none in this issue: a hit under about 1500 e- within some 300 ns of a large hit's end fires late or not at all, which sets the counter's dead time; the specification states no count rate | the model bench prints undershoot_e at each corner; row baseline_after_hit holds 1 us after a 20000 e- hit | Open, reported: 251 to 348 e- on the compact channel (slow_cold to fast_cold, CI run of 37a84f1) |
-| M5 | Analog power at fast_cold | 20.4 uW on the extracted channel at fast_cold | none: the specification's power row is at typical, 1.2 V and 27 C, where it is 17.2 uW | the power bench at the four corners (`signoff sim ... power`) | Reported |
+| M5 | Analog power at fast_cold | 20.4 uW on the extracted channel at fast_cold (power bench at the four corners on the first drawn channel, tree of commit 22fa986) | none: the specification's power row is at typical, 1.2 V and 27 C, where it is 17.2 uW | the power bench at the four corners (`signoff sim ... power`) | Reported |
 | M6 | Time over threshold moves from pixel to pixel | 11.0 % rms at 10000 e- over 30 seeds at tt, from one tail unit and a weak-inversion return pair | none: a per-pixel calibration of time over threshold takes it out | `make totspread` (docs/records/totspread.md) | Reported |
 | M7 | The channel does not fit half a pixel | 55.00 x 34.61 um against 55 x 27.5 um | three attempts (docs/design-notes.md, "Channel area") | signoff/pending, channel_area | Out of reach: the blocks drawn apart take 1822 um2 of 1512.5 |
 | M8 | The model's leakage shift | the model moves time over threshold by 2.4 % between 0 and 10 nA at slow_hot, the transistors by 6.3 % | none yet: the model carries leakage through the return and the baseline only | README's table, row tot_leakage | Open, reported |
