@@ -213,6 +213,8 @@ run beside `make layout`, and the small configurations beside the channel's;
 the run of commit bbc792f, which ran them one after another, took 27 min
 27 s and 178 core-minutes. The run of commit 0f5333e, whose changes since
 37a84f1 are comments and README text, took 24 minutes 12 s and 171
-core-minutes with the same figures. A 2-core machine needs about 171/2 to
-185/2, some 90 to 95 minutes, within CI's 120-minute cap.
+core-minutes with the same figures, and that of commit 38614d0, after a
+review pass that changed no circuit or bench figure, 22 minutes 56 s and
+164 core-minutes, again with the same figures. A 2-core machine needs about
+164/2 to 185/2, some 85 to 95 minutes, within CI's 120-minute cap.
 
