@@ -292,6 +292,11 @@ def run(args):
     if hit_ok != 1:
         raise BenchError("the transistors' hit failed its checks: no pulse at OUT, or OUT stuck")
     tot_transistors = need(hit, ["tot_ns"], "model_hit.sp")[0] * 1e-9
+    dark = runner.run("hit_dark", "model_hit.sp", {"vthr_s": f"{vthr:.6f}", "kilo_e_s": f"{CHECK_E / 1000:g}",
+                                                   "ileak_s": "0", "wave_s": "model_hit_dark_wave.txt"})
+    if need(dark, ["hit_ok"], "model_hit.sp")[0] != 1:
+        raise BenchError("the transistors' hit without leakage failed its checks: no pulse at OUT, or OUT stuck")
+    tot_transistors_dark = need(dark, ["tot_ns"], "model_hit.sp")[0] * 1e-9
     wave = runner.table("model_hit_wave.txt", 4)
     return_fit = fall_return(wave, gain)
     dip = undershoot(wave, vdd)
@@ -309,6 +314,10 @@ def run(args):
         "tot_error_pct": abs(tot_model - tot_transistors) / tot_transistors * 100,
         "tot_nonlinearity_pct": model.nonlinearity(parameters),
         "leak_shift_pct": abs(tot_dark - tot_model) / tot_model * 100,
+        "leak_shift_transistor_pct": abs(tot_transistors_dark - tot_transistors) / tot_transistors * 100,
+        # signed shifts: a model that moves the other way is as far off as the sum
+        "leak_shift_error_pts": abs((tot_dark - tot_model) / tot_model
+                                    - (tot_transistors_dark - tot_transistors) / tot_transistors) * 100,
         "t_fire_ns": fire * 1e9,
         "gain_uv_per_e": gain * 1e6,
         "rise_ns": rise * 1e9,

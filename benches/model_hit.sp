@@ -12,19 +12,23 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 .include calibrate.spice
 
 .control
-* VTHR and the hit in thousands of electrons, as the model run sets them
+* VTHR, the hit in thousands of electrons, the leakage and the waveform's
+* file, as the model run sets them
 set vthr_s = 0.622
 set kilo_e_s = 10
+set ileak_s = 10n
+set wave_s = model_hit_wave.txt
 
-* the hit at 10 nA from its operating point
+* the hit from its operating point
 let q_hit = tran2.qv1000*$kilo_e_s
 set q_s = "$&q_hit"
 alterparam vthr = $vthr_s
 alterparam qv = $q_s
+alterparam ileak = $ileak_s
 reset
 save v(out) v(xch.csaout)
 tran 0.2n 800n
-wrdata model_hit_wave.txt v(xch.csaout) v(out)
+wrdata $wave_s v(xch.csaout) v(out)
 let full = time[length(time) - 1] gt 800n*(1 - 1e-6)
 meas tran out_max max v(out) from=100n to=800n
 meas tran out_start find v(out) at=100n
