@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
-DRAWN := $(filter-out picture drawing routing channel,$(DRAWN))
+DRAWN := $(filter-out picture drawing channel,$(DRAWN))
 
 .PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters totspread schematic datasheet clean
 
