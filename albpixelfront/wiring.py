@@ -9,6 +9,9 @@ from pathlib import Path
 
 # the removed estimates, as the MIMs' values
 ESTIMATES_FF = {"IN": 10.0, "csaout": 5.0, "ta": 3.0, "tb": 3.0}
+# the other nets between blocks, which had no estimate; the supplies are left
+# out, their figures being mostly the blocks' own decoupling
+OTHER_NETS = ["bo", "OUT", "vbp", "vbpb", "vbnk", "vbnd", "vbpd"]
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
@@ -62,14 +65,15 @@ def net_totals(path, nets):
 def main(argv):
     path = argv[1] if len(argv) > 1 else "build/extracted/channel.spice"
     print(f"wiring: reading {path}")
-    totals = net_totals(path, ESTIMATES_FF)
+    totals = net_totals(path, list(ESTIMATES_FF) + OTHER_NETS)
     print(f"{'net':8} {'drawn fF':>9} {'estimate fF':>12}  largest parts (fF)")
-    for net, estimate in ESTIMATES_FF.items():
+    for net in list(ESTIMATES_FF) + OTHER_NETS:
         partners = totals[net]
         total = sum(partners.values()) * 1e15
         largest = sorted(partners.items(), key=lambda item: -item[1])[:4]
         parts = ", ".join(f"{other} {farads * 1e15:.2f}" for other, farads in largest)
-        print(f"{net:8} {total:9.2f} {estimate:12.1f}  {parts}")
+        estimate = f"{ESTIMATES_FF[net]:12.1f}" if net in ESTIMATES_FF else f"{'-':>12}"
+        print(f"{net:8} {total:9.2f} {estimate}  {parts}")
     return 0
 
 
