@@ -141,11 +141,14 @@ commands that made it, failures included:
 
 Sizes are those that `make layout` printed in the CI run of commit 0f5333e.
 layout/drawing.py holds the drawing calls that the block scripts share, and
-layout/routing.py the grid router that wires the channel. The channel places
-the DAC under the discriminator on the left and the amplifier beside the
-Krummenacher cell, with the bias block over the latter and the bump net IN
-between them: 5.4 um of Metal3 with grounded Metal3 beside it and grounded
-Metal2 and Metal4 sheets under and over it (docs/layout-channel.png).
+layout/channel.py places the blocks and writes out each net's path between
+them, as the block scripts do, from the blocks' pin labels, with no router
+(55.0 um x 34.6 um, as `make layout` printed at commit ac6331e). The
+channel places the DAC under the discriminator on the left and the amplifier
+beside the Krummenacher cell, with the bias block over the latter and the
+bump net IN between them: 5.4 um of Metal3 with grounded Metal3 beside it
+and grounded Metal2 and Metal4 sheets under and over it
+(docs/layout-channel.png).
 
 The channel measures 55.0 um x 34.6 um against its 55 um x 27.5 um budget.
 The blocks drawn apart already take 1822 um2 of the 1512.5 um2, and the

@@ -812,3 +812,33 @@ threshold search stopped (`signoff sim ... tot` at fast_cold, 70 C, 1.32 V
 on a patched copy of commit 22fa986). A row that cannot be measured is an
 error, not a caught fault. Fix: the same slip is judged by the power row,
 which it misses by a measured 21.4 uW at tt.
+
+## Channel wiring
+
+layout/channel.py writes out each of the channel's thirteen nets as the
+block scripts do; the grid router of layout/routing.py is gone (issue 13).
+Every path starts and ends on a labelled pin's shape, found from the label,
+and the script stops when an end is off its pin's shape or a wire touches
+another net or a foreign block shape. A Krummenacher cell with its IN diode
+narrowed from 6 to 4 um (scratch copy) was wired and passed DRC and LVS
+unchanged.
+
+Wiring capacitance (`signoff extract signoff/channel.toml`, then `python3
+-m albpixelfront.wiring`; the router's at commit 6f1dc38, the explicit
+wiring at commit ac6331e), total and, in brackets, over the blocks'
+own (each block extracted alone): IN 6.69 to 5.50 fF (2.82 to 1.63),
+csaout 21.91 to 20.08 fF (6.69 to 4.86), ta 8.99 to 8.59 fF (1.35 to
+0.95), tb 7.02 to 6.29 fF (1.83 to 1.10). At tt on the extracted channel
+(`signoff sim signoff/albpixelfront.toml hit noise --corner tt -j 2`, same
+two commits) ENC went from 138.7 to 137.8 e- and t_fire from 16.50 to
+16.19 ns. 2 fF added to IN raised ENC by 0.76 e- and t_fire by 0.09 ns;
+2 fF on csaout raised ENC by 0.04 e- and t_fire by 0.15 ns (the same run on
+a scratch copy of commit 6f1dc38 whose extracted netlist had one capacitor
+added). IN's whole wiring is now 1.6 fF, so the 130 e- stretch is out of
+the wiring's reach.
+
+**KLayout took the channel's stop as success.** `raise SystemExit("text")`
+in a `klayout -zz -r` script ends it with status 0 and prints nothing
+(KLayout 0.30.8), so the old script's check for a missing block GDS would
+have let `make layout` go on. Fix: the script prints its message to stderr
+and raises SystemExit(1), which KLayout returns as the exit status.
