@@ -1,15 +1,23 @@
 # Layout picture
 import os
+import sys
 
 import pya
 
+
+def stop(message):
+    """End the script with a message and a failing exit status: KLayout takes SystemExit("text") as success."""
+    print(f"picture: {message}", file=sys.stderr)
+    raise SystemExit(1)
+
+
 cell = globals().get("cell") or os.environ.get("CELL")
 if not cell:
-    raise SystemExit("picture: give the cell with -rd cell=NAME")
+    stop("give the cell with -rd cell=NAME")
 gds = f"build/gds/{cell}.gds"
 png = f"docs/layout-{cell}.png"
 if not os.path.exists(gds):
-    raise SystemExit(f"picture: {gds} is missing; run make layout first")
+    stop(f"{gds} is missing; run make layout first")
 
 # draw every layer in the kit's colours
 view = pya.LayoutView()
