@@ -44,11 +44,18 @@ pictures: layout
 	  $(KLAYOUT) -zz -rd cell=$$cell -r layout/picture.py || exit 1; \
 	done
 
+# one worker a core that this process may run on: pytest-xdist's "auto" counts
+# the machine's physical cores where psutil is installed, which taskset and a
+# CI runner's cgroup do not change
+CORES := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))' 2>/dev/null || echo 2)
 unit:
-	$(PYTHON) -m pytest -q -n auto tests
+	$(PYTHON) -m pytest -q -n $(CORES) tests
 
 # the channel's configuration in the background, the small ones beside it:
-# the channel's run is bound by its cores, and the others fill its tail
+# the channel's run is bound by its cores, and the others fill its tail.
+# signoff run with no -j takes the cores of the process's CPU affinity
+# (os.sched_getaffinity), so under taskset -c 0,1 each of the two runs two
+# tools at a time on those two cores
 signoff:
 	@mkdir -p build
 	@echo "signoff run $(CONFIG) (its report follows the others)"

@@ -234,6 +234,37 @@ class Session:
         self.check_reached(stop)
         return out
 
+    def run_tran_until(self, stop, step, node, level):
+        """Transient to stop that ends early once node rises above level.
+
+        Returns True if it ended there (the node's last point is above level),
+        False if it ran to stop. ngspice checks the breakpoint at each accepted
+        time point, so up to that point the run is the full one's; the
+        breakpoint is deleted by its own number, since 'delete all' would drop
+        the deck's saves too.
+        """
+        threshold = _number(level)
+        self.command(f"stop when {node} gt {threshold}")
+        number = None
+        for line in self.command("status"):
+            words = line.split()
+            # the newest breakpoint on the node is this one
+            if len(words) >= 4 and words[1:4] == ["stop", "when", node]:
+                number = words[0]
+        if number is None or not number.isdigit():
+            raise SessionError(f"the breakpoint on {node} is not in the status list")
+        try:
+            self._analysis(f"tran {_number(step)} {_number(stop)}")
+        finally:
+            self.command(f"delete {number}")
+        time = self.vector("time")
+        if time[-1] >= stop - 1e-9 * abs(stop):
+            return False
+        if not self.vector(node)[-1] > float(threshold):
+            raise SessionError(f"transient stopped at {time[-1]:g} s of {stop:g} s "
+                               f"with {node} under {threshold}")
+        return True
+
     def check_reached(self, stop):
         time = self.vector("time")
         if time[-1] < stop - 1e-9 * abs(stop):

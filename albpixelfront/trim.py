@@ -1,6 +1,9 @@
 """Per-sample threshold trim."""
 
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import re
 import sys
@@ -19,8 +22,16 @@ UNTRIMMED = 8                   # 1000: mid-scale
 TARGET_E = 1000.0
 Q_MAX_E = 2500.0
 T_INJ = 10e-9                   # injection edge; every run starts at its operating point
-HIT_STEP = 0.3e-9               # largest time step of a hit
-GAIN_STEP = 0.1e-9              # of the gain run
+# Largest time step of a hit. ngspice takes a transient's print step as its
+# largest internal step when no other is given, so 0.3 ns held every quiet
+# 90 ns run to 300 points; at 1 ns the firing runs are still set by the
+# truncation error (about 130 points) and the quiet ones take about 100, and a
+# sample's figures move by at most one bisection step (3 to 6 e-; CI speed, in
+# docs/records/ci-speed.md). 2 ns moved the typical threshold by 6 e- for no gain.
+HIT_STEP = 1e-9
+# Of the gain run, whose figure integrates the injection current: 0.5 ns keeps
+# that charge within 0.01 % of the 0.1 ns run's, 1 ns moved it by 1 %.
+GAIN_STEP = 0.5e-9
 QUIET_V = 0.1                   # VTHR over baseline in the gain run
 VTHR_STEPS = 9                  # 0.5 to 1.5 times the target step: 2 e- resolution
 CHECK_E = 50.0                  # bracket of the threshold check about the target
@@ -258,10 +269,18 @@ class Bench:
             progress(f"code {code}: deck loaded again from its operating point ({len(values)} nodes)")
         return bool(self.vec("v(out)")[0] > self.vdd / 2)
 
-    def transient(self, code, qv, vthr, step=HIT_STEP):
-        """One hit from the proved operating point: time, OUT and CSA output."""
+    def transient(self, code, qv, vthr, step=HIT_STEP, until_fired=False):
+        """One hit from the proved operating point: time, OUT and CSA output.
+
+        until_fired ends the run where OUT first passes VDD/2: whether the hit
+        fires is then known, and the rest of a firing run (OUT's edges, the
+        CSA's return) took about half its points (CI speed).
+        """
         self.set(code, qv, vthr)
-        self.session.run_tran(self.tstop, step)
+        if until_fired:
+            self.session.run_tran_until(self.tstop, step, "v(out)", self.vdd / 2)
+        else:
+            self.session.run_tran(self.tstop, step)
         self.runs += 1
         time, out, csa = self.vec("time"), self.vec("v(out)"), self.vec("v(xch.csaout)")
         if abs(self.vec("v(vthr)")[-1] - vthr) > 1e-6:
@@ -302,7 +321,10 @@ class Bench:
         return gain, electrons
 
     def fires(self, code, vthr, electrons):
-        time, out, _ = self.transient(code, electrons / self.e_per_v, vthr)
+        time, out, _ = self.transient(code, electrons / self.e_per_v, vthr, until_fired=True)
+        if time[-1] < self.tstop * (1 - 1e-9):
+            # ended where OUT passed VDD/2, which the full run would also have
+            return True
         return measure.fired(time, out, self.vdd, 0.0, self.tstop)
 
     def threshold(self, code, vthr, estimate=None, near=NEAR_E, steps=NEAR_STEPS):
@@ -536,6 +558,49 @@ def read_input(path, what):
     return path, text
 
 
+def typical_key(header_text, netlist_text, channel_text, bench_text, vdd, target):
+    """What the typical circuit's VTHR search depends on. The header's seed is
+    left out: the typical header draws nothing, and every sample of a run found
+    the same VTHR and threshold with its own seed (CI speed)."""
+    header = re.sub(r"(?i)\bseed\s*=\s*\S+", "", typical_header(header_text))
+    header = re.sub(r"(?m)^\*.*$", "", header)    # its title names the sample
+    text = "\0".join([header, netlist_text, channel_text, bench_text, repr(vdd), repr(target),
+                      repr((HIT_STEP, GAIN_STEP, VTHR_STEPS, CHECK_E, CHECK_STEPS))])
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def shared_typical(folder, key, search):
+    """VTHR, threshold and excess of the typical circuit, searched once for all
+    the samples of a run.
+
+    Every sample of a run used to search the same typical circuit for the same
+    VTHR (18 transients, a sixth of a sample's time). The first sample to get
+    here searches and writes typical-KEY.json beside the samples' folders, under
+    a lock that the others wait on; they read it. KEY hashes all that the
+    search depends on, and signoff empties the run's folder first, so no other
+    circuit's or run's result is read.
+    """
+    path = Path(folder) / f"typical-{key}.json"
+    with open(Path(folder) / f"typical-{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            if path.exists():
+                found = json.loads(path.read_text())
+                progress(f"vthr {found['vthr']:.5f} V from the typical circuit, searched once for "
+                         f"the run by {found['by']}: threshold {found['threshold']:.1f} e at mid-scale, "
+                         f"{found['dynamic']:.1f} e over its DC estimate")
+                return found["vthr"], found["threshold"], found["dynamic"]
+            vthr, threshold, dynamic = search()
+            text = json.dumps({"vthr": vthr, "threshold": threshold, "dynamic": dynamic,
+                               "by": os.environ.get("SIGNOFF_DIR", "?")})
+            partial = path.with_suffix(".part")
+            partial.write_text(text + "\n")
+            partial.replace(path)
+            return vthr, threshold, dynamic
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
 def run(args):
     header, header_text = read_input(environment("SIGNOFF_HEADER"), "header")
     netlist, netlist_text = read_input(environment("SIGNOFF_NETLIST"), "netlist")
@@ -578,12 +643,18 @@ def run(args):
             # one VTHR for every sample: 1000 e- at mid-scale in the typical circuit
             path = folder / "header_typical.spice"
             path.write_text(typical_header(header_text))
-            session.load(build_deck(path, netlist, channel_text, bench_text,
-                                    f"albpixelfront trim, corner {corner}, typical"))
-            bench = Bench(session, vdd, tstop)
-            vthr, threshold, dynamic = global_threshold(bench, args.target)
-            progress(f"vthr {vthr:.5f} V from the typical circuit: threshold {threshold:.1f} e "
-                     f"at mid-scale, {dynamic:.1f} e over its DC estimate ({bench.runs} transients)")
+
+            def search():
+                session.load(build_deck(path, netlist, channel_text, bench_text,
+                                        f"albpixelfront trim, corner {corner}, typical"))
+                bench = Bench(session, vdd, tstop)
+                found = global_threshold(bench, args.target)
+                progress(f"vthr {found[0]:.5f} V from the typical circuit: threshold {found[1]:.1f} e "
+                         f"at mid-scale, {found[2]:.1f} e over its DC estimate ({bench.runs} transients)")
+                return found
+
+            key = typical_key(header_text, netlist_text, channel_text, bench_text, vdd, args.target)
+            vthr, threshold, dynamic = shared_typical(folder.parent, key, search)
             typical = {"thr_typical_e": threshold}
         session.load(deck)
         bench = Bench(session, vdd, tstop, deck)

@@ -17,7 +17,10 @@ alterparam qv = 0.0333
 alterparam tinj = 10n
 reset
 save v(xch.csaout) v(out) i(vinj)
-tran 0.2n 210n
+* 0.5 ns: with no TMAX the 0.2 ns print step held the run to 1050 points;
+* at 0.5 ns the charge integrated from i(vinj) moves by 0.01 %, at 1 ns by 1 %
+* (docs/records/ci-speed.md)
+tran 0.5n 210n
 
 * charge until IN has settled back
 meas tran base avg v(xch.csaout) from=0 to=9n

@@ -22,7 +22,10 @@ set q500_s = "$&q500"
 * 2000 e- hit
 alterparam qv = $q2000_s
 reset
-tran 0.1n 300n
+* 0.5 ns: the 0.1 ns print step, taken as TMAX, held each hit to 3000 points;
+* at 0.5 ns the edges are still set by the truncation error and t_fire moves
+* by 0.2 % (docs/records/ci-speed.md)
+tran 0.5n 300n
 set hit_2000 = $curplot
 let full_2000 = time[length(time) - 1] gt 300n*(1 - 1e-6)
 meas tran out_max_2000 max v(out) from=100n to=300n
@@ -40,7 +43,7 @@ end
 * 500 e- hit
 alterparam qv = $q500_s
 reset
-tran 0.1n 300n
+tran 0.5n 300n
 let full_500 = time[length(time) - 1] gt 300n*(1 - 1e-6)
 meas tran out_max_500 max v(out) from=100n to=300n
 let fired_500 = out_max_500 gt op1.half

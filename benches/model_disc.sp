@@ -71,7 +71,10 @@ set offset_s = "$&offset_mv"
 set trim_step_s = "$&trim_step_mv"
 
 * delays of the four pulses
-tran 0.2n 2400n
+* 0.5 ns: the 0.2 ns print step, taken as TMAX, held the run to 12000 points;
+* at 0.5 ns the edges are still set by the truncation error and the delays
+* move by at most 0.3 % (docs/records/ci-speed.md)
+tran 0.5n 2400n
 let half = $half_s
 let level = @vthr[dc] + $offset_s*1e-3
 meas tran in_r1 when v(inp)=level rise=1

@@ -23,7 +23,10 @@ alterparam vthr = $vthr_s
 alterparam qv = $q_s
 reset
 save v(out) v(xch.csaout)
-tran 0.2n 800n
+* 0.5 ns: the 0.2 ns print step, taken as TMAX, held the run to 4000 points;
+* at 0.5 ns the edges are still set by the truncation error and time over
+* threshold moves by 0.004 % (docs/records/ci-speed.md)
+tran 0.5n 800n
 wrdata model_hit_wave.txt v(xch.csaout) v(out)
 let full = time[length(time) - 1] gt 800n*(1 - 1e-6)
 meas tran out_max max v(out) from=100n to=800n

@@ -21,7 +21,10 @@ let half = v(vdd)/2
 
 * settling from the operating point
 save v(xch.csaout) v(xch.xkrum.kf) v(out) v(vdd) i(vdd)
-tran 10n 3u
+* 100 ns: the figures are levels and means of a circuit at rest, and the 10 ns
+* print step, as TMAX, held the run to 300 points where it takes 90
+* (docs/records/ci-speed.md)
+tran 100n 3u
 meas tran base_settled avg v(xch.csaout) from=2u to=3u
 meas tran kf_a find v(xch.xkrum.kf) at=1u
 meas tran kf_b find v(xch.xkrum.kf) at=3u

@@ -11,6 +11,11 @@
 * plot holds vthr_found (V), thr_found_e (e-) and thr_ok; the deck's VTHR
 * is left at vthr_found and its injection time at the one that
 * calibrate.spice kept in tinj_deck_s.
+* Each trial drives VTHR and the injection by alter, with no reset: a reset
+* re-reads the extracted channel (about 0.35 s, a third of a trial), and the
+* sources' waveforms are those of the deck's parameters, read once at unit
+* charge and VTHR and scaled. The parameters are still set as before, so the
+* deck that follows finds them as it did.
 .control
 * search state
 setplot const
@@ -26,6 +31,21 @@ let thr_found_e = 0
 
 * hits at 10 ns: each run starts at its operating point
 alterparam tinj = 10n
+
+* the two sources' waveforms at unit charge and VTHR, for alter to scale
+alterparam qv = 1
+alterparam vthr = 1
+reset
+setplot const
+let thr_inj_dc = @vinj[dc]
+let thr_inj_wave = @vinj[pwl]
+let thr_vthr_wave = @vthr_src[pwl]
+let thr_inj_odd = vector(length(thr_inj_wave)) - 2*floor(vector(length(thr_inj_wave))/2)
+let thr_vthr_odd = vector(length(thr_vthr_wave)) - 2*floor(vector(length(thr_vthr_wave))/2)
+if abs(thr_inj_dc - 1) gt 1e-12
+  echo "error: threshold search: a second hit (qv2) is set, so the injection does not scale with qv"
+  let thr_ok = 0
+end
 
 * 2 bracket checks and 9 steps on VTHR, then 2 and 4 on the charge
 let thr_trial = 0
@@ -55,8 +75,18 @@ while thr_trial lt 17
   set thr_qv_s = "$&thr_qv"
   alterparam vthr = $thr_v_s
   alterparam qv = $thr_qv_s
-  reset
-  tran 0.2n 90n
+  * the waveforms from the same printed values as the DC ones, so that both agree
+  let thr_wave = thr_vthr_wave*(1 - thr_vthr_odd) + thr_vthr_wave*thr_vthr_odd*$thr_v_s
+  alter vthr_src dc = $thr_v_s
+  alter @vthr_src[pwl] = thr_wave
+  let thr_wave = thr_inj_wave*(1 - thr_inj_odd) + thr_inj_wave*thr_inj_odd*$thr_qv_s
+  alter vinj dc = $thr_qv_s
+  alter @vinj[pwl] = thr_wave
+  * 1 ns: with no TMAX the 0.2 ns print step held each run to 450 points;
+  * the firing runs are still set by the truncation error (about 160 points)
+  * and the quiet ones take about 100, and VTHR found moves by less than its
+  * bisection step (docs/records/ci-speed.md)
+  tran 1n 90n
   meas tran thr_out max v(out) from=10n to=90n
   let thr_end = time[length(time) - 1]
   let thr_start = abs(v(xch.csaout)[0] - thr_base) lt 0.001 and v(out)[0] lt thr_level

@@ -18,7 +18,10 @@ let q10000 = 10*tran2.qv1000
 set q_s = "$&q10000"
 alterparam qv = $q_s
 reset
-tran 0.2n 600n
+* 0.5 ns: the 0.2 ns print step, taken as TMAX, held each run to 3000
+* points; at 0.5 ns the edges are still set by the truncation error and time
+* over threshold moves by 0.001 % (docs/records/ci-speed.md)
+tran 0.5n 600n
 set tot_leak = $curplot
 let full_leak = time[length(time) - 1] gt 600n*(1 - 1e-6)
 meas tran out_max_leak max v(out) from=100n to=600n
@@ -38,7 +41,7 @@ end
 * 10000 e- without leakage
 alterparam ileak = 0
 reset
-tran 0.2n 600n
+tran 0.5n 600n
 let full_dark = time[length(time) - 1] gt 600n*(1 - 1e-6)
 meas tran out_max_dark max v(out) from=100n to=600n
 meas tran out_end_dark find v(out) at=600n

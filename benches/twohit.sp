@@ -38,19 +38,24 @@ let shift_2u_e = abs(tran2.base - v_2u)/tran2.gain_uv_per_e*1e6
 alterparam qv2 = $q1300_s
 alterparam tinj2 = 600n
 reset
-tran 1n 1.2u
+* 2 ns in the three runs whose figure is whether OUT fires: the 1 ns print
+* step, taken as TMAX, held them to 5600 points, most of them on a flat
+* baseline, and at 2 ns their OUT peaks move by 0.06 %. The run above keeps 1 ns:
+* its baseline shifts are differences of about 0.3 mV between two levels
+* near 0.6 V, which 2 ns moved by 1.4 e- (docs/records/ci-speed.md).
+tran 2n 1.2u
 set at_500n = $curplot
 let full_500n = time[length(time) - 1] gt 1.2u*(1 - 1e-6)
 meas tran out_max_500n max v(out) from=610n to=900n
 alterparam tinj2 = 1.1u
 reset
-tran 1n 1.7u
+tran 2n 1.7u
 set at_1u = $curplot
 let full_1u = time[length(time) - 1] gt 1.7u*(1 - 1e-6)
 meas tran out_max_1u max v(out) from=1.11u to=1.4u
 alterparam tinj2 = 2.1u
 reset
-tran 1n 2.7u
+tran 2n 2.7u
 let full_2u = time[length(time) - 1] gt 2.7u*(1 - 1e-6)
 meas tran out_max_2u max v(out) from=2.11u to=2.4u
 let fires_500n = {$at_500n}.out_max_500n gt op1.half

@@ -126,3 +126,23 @@ def test_deck_error_raises():
     lines = done.stdout.splitlines()
     assert lines[0].startswith("load:") and "unknown subckt" in lines[0]
     assert lines[1].startswith("op:")
+
+
+def test_transient_until_a_node_rises(session):
+    session.load(RC_DECK)
+    session.command("save v(b) v(a)")
+    # b rises past 0.5 V about 0.7 ns after the 1 ns edge: the run ends there
+    assert session.run_tran_until(20e-9, 0.1e-9, "v(b)", 0.5) is True
+    time, b = session.vector("time"), session.vector("v(b)")
+    assert 1.5e-9 < time[-1] < 2.5e-9 and b[-1] > 0.5 and np.all(b[:-1] <= 0.5)
+    # the breakpoint is gone and the saves stay: the next run is whole, of a and b alone
+    session.run_tran(20e-9, 0.1e-9)
+    assert session.vector("time")[-1] == pytest.approx(20e-9)
+    with pytest.raises(SessionError):
+        session.vector("v(d)")
+    # a level that the node never reaches runs to the end
+    assert session.run_tran_until(20e-9, 0.1e-9, "v(b)", 1.5) is False
+    assert session.vector("time")[-1] == pytest.approx(20e-9)
+    status = " ".join(session.command("status"))
+    assert "stop" not in status and "save" in status
+    session.command("delete all")      # the other tests save every vector

@@ -140,13 +140,13 @@ def test_trim_picks_the_nearest_hit_threshold(offset_mv):
     assert len(bench.bisected) <= 4
 
 
-def run_trim(tmp_path, *args, library="mos_tt", netlist=TOY / "leaves.spice", seed=1):
+def run_trim(tmp_path, *args, library="mos_tt", netlist=TOY / "leaves.spice", seed=1, run="run"):
     header = tmp_path / "header.spice"
     header.write_text(f"* stand-in sign-off header\n"
                       f".lib {MODELS}/cornerMOSlv.lib {library}\n"
                       f".option seed={seed}\n.temp 27\n.param vdd=1.2\n")
     env = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_HEADER=str(header),
-               SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"),
+               SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / run),
                SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", SIGNOFF_SEED=str(seed))
     env.pop("SIGNOFF_VTHR", None)
     done = subprocess.run(
@@ -223,6 +223,33 @@ def test_trim_default_vthr_is_typical_1000_e(tmp_path):
     typical = run_trim(tmp_path / "typical", "--vthr", str(f["vthr_v"]))
     assert typical.returncode == 0, typical.stderr
     assert figures(typical.stdout)["thr_untrimmed_e"] == pytest.approx(1000, abs=7)
+
+
+def test_samples_of_a_run_share_the_typical_search(tmp_path):
+    # the first sample searches the typical circuit for VTHR, the next reads it
+    first = run_trim(tmp_path, library="mos_tt_mismatch", seed=1)
+    assert first.returncode == 0, first.stderr
+    assert "searched once for the run" not in first.stderr
+    second = run_trim(tmp_path, library="mos_tt_mismatch", seed=2, run="run2")
+    assert second.returncode == 0, second.stderr
+    assert f"searched once for the run by {tmp_path / 'run'}" in second.stderr
+    f1, f2 = figures(first.stdout), figures(second.stdout)
+    assert f2["vthr_v"] == f1["vthr_v"] and f2["thr_typical_e"] == f1["thr_typical_e"]
+    # mismatch still acts on the sample itself
+    assert f2["thr_untrimmed_e"] != f1["thr_untrimmed_e"]
+    assert len(list(tmp_path.glob("typical-*.json"))) == 1
+
+
+def test_typical_key_leaves_out_only_the_seed_and_title():
+    header = "* tt sample 1\n.lib /k/cornerMOSlv.lib mos_tt_mismatch\n.option seed=1 reltol=1e-4\n.param vdd=1.2\n"
+    key = trim.typical_key(header, "net", "ch", "bench", 1.2, 1000.0)
+    other = header.replace("sample 1", "sample 7").replace("seed=1", "seed=7")
+    assert trim.typical_key(other, "net", "ch", "bench", 1.2, 1000.0) == key
+    for changed in (header.replace("mos_tt", "mos_ss"), header.replace("reltol=1e-4", "reltol=1e-3")):
+        assert trim.typical_key(changed, "net", "ch", "bench", 1.2, 1000.0) != key
+    assert trim.typical_key(header, "net2", "ch", "bench", 1.2, 1000.0) != key
+    assert trim.typical_key(header, "net", "ch", "bench", 1.32, 1000.0) != key
+    assert trim.typical_key(header, "net", "ch", "bench", 1.2, 900.0) != key
 
 
 def test_typical_header_drops_mismatch_sections():
