@@ -842,3 +842,65 @@ in a `klayout -zz -r` script ends it with status 0 and prints nothing
 (KLayout 0.30.8), so the old script's check for a missing block GDS would
 have let `make layout` go on. Fix: the script prints its message to stderr
 and raises SystemExit(1), which KLayout returns as the exit status.
+
+## Return after a hit and TOT against leakage
+
+The probes below ran the tot bench's deck of `signoff sim
+signoff/albpixelfront.toml tot` (extracted channel of commit 6f1dc38) with
+its threshold search and then a 10000 e- hit at 10 nA and at 0 nA, 1.6 us
+long, in ngspice by hand; "edited" means that devices or extracted
+capacitors of that netlist were changed to try a remedy before drawing it.
+Undershoot is the largest excursion under the run's own baseline after OUT
+falls, in electrons.
+
+**F's wiring carried the return into its own capacitance.** F had 5.9 fF of
+wiring, 5.5 fF of it to nets other than IN (VDD 1.66 fF under Ckf's plate,
+VBNK's riser 2.0 fF beside it), on top of a 6 um diode's junction. With no
+leakage the diode ran at the keep-alive's 2.3 to 12.7 nA (0.15 um sink, over
+the corners), so F sat 40 to 50 mV lower, rose 25 to 42 mV during a hit
+with a time constant near 100 ns, and handed the charge back after the hit
+as an undershoot. Unedited: TOT shift 2.7 % at tt and 7.2 % at slow_hot,
+undershoot 295 e- (10 nA) and 605 e- (0 nA) at tt, 283 and 862 e- at
+slow_hot. F's wiring removed (edited): 0.95 % at tt, undershoot 167 and
+243 e-; the diode at two 0.5 um fingers as well: 148 and 208 e-. Fix: the
+diode shrinks to 1 um in two fingers with F in the middle, the keep-alive
+sink to 0.5/10 um (9 to 13 nA at every corner), and F is drawn short.
+
+**The return loop rang.** With F's lag gone and the integrator frozen
+(edited: 50 pF on KF) the output still undershot 184 e- at tt: the pair's
+linear return (Cf over its transconductance, about 29 ns) against the
+follower, tail and amplifier lags (together 15 to 20 ns). Fix: Mb half of
+Ma on a 0.7-unit tail, so Ma takes about 55 % of an 18 nA tail at rest; the
+return stays near 11 nA and the linear return slows to about 40 ns. Mb at
+0.5 um damped more (fast_cold 77 and 92 e-) but slowed the return near the
+threshold, so a baseline shift moved TOT more (slow_hot 4 %); 1 um is the
+compromise.
+
+**The follower output fb was slow.** Removing fb's 10.6 fF of wiring
+(edited, fast_cold) took the undershoot from 124 and 154 to 90 and 104 e-;
+the follower dummies had their gates on fb, and moving them to VSS gave 99
+and 117 e-; both 83 and 92 e-. Fix: the dummies' gates on VSS, fb drawn
+short.
+
+**The hold's edges reached M2's gate.** hold_ac, which swings about 1 V with
+HOLD, coupled 0.34 fF into kg and 0.16 fF into KF. On Ckg's 150 fF that is
+a 2.3 mV step on M2's gate at each edge, about 0.6 nA for the RC's 45 ns:
+less return at the start of a hit and more after it. Without those
+capacitors (edited) the undershoot fell from 97 and 106 to 62 and 71 e- at
+tt and from 179 and 194 to 126 and 152 e- at fast_cold. Fix: hold_ac, held
+and heldb drawn away from kg, KF, F, fa, fb, gb, ia and the integrator's
+tail, behind grounded metal.
+
+**The baseline moved with leakage.** The integrating pair's NMOS devices
+conduct 1.77 nS each at 2 nA (gm 65 nS), so the integrator's gain is only
+about 37 at tt and 22 at slow_hot. KF must move 38 to 44 mV for M2 to take
+10 nA more, so the baseline moved 1.1 mV (tt) to 2.0 mV (slow_hot), 50 to
+100 e-; with VTHR held, that alone moves TOT by 1 to 2 %. Tried: an NMOS
+cascode on the pair, gate on VREF (edited: baseline shift 0.04 to 0.27 mV
+at every corner), but at 1.08 V and 70 C KF sits at 0.49 V and the pair's
+tail at 0.28 V, so no gate bias leaves both devices 4 UT plus the 30 mV
+margin of the headroom row (cascode 24 to 91 mV over the bar at slow_hot,
+pair 103 mV at ff, 70 C, 1.08 V, even with the pair at W/L 1/32); the
+pair at L = 10 um gave 1.44 against 2.05 mV at slow_hot. Kept: M2 at
+0.3/10 um, whose lower Vov needs 30 mV of KF for 10 nA (baseline shift
+1.4 mV at slow_hot), at the cost of M2's noise.
