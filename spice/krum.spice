@@ -19,8 +19,8 @@ xsb fb VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ matches xsa
 * Ma returns its share of Ik into IN once a hit turns the pair over. Mb
 * dumps into VDD, so the integrator below never sees the returned charge.
 xma f fa tail VSS sg13_lv_nmos w=2u l=1u $ weak inversion at about 12 nA
-xmb VDD fb tail VSS sg13_lv_nmos w=2u l=1u $ matches xma; its offset sets the return current, not the baseline
-xtail tail VBNK VSS VSS sg13_lv_nmos w=1u l=5u $ Ik, one tail unit, 25 nA at tt
+xmb VDD fb tail VSS sg13_lv_nmos w=1u l=1u $ half of xma: Ma takes about 55 % of Ik at rest, so the linear return (Cf over the pair's gm) slows to about 40 ns and the return loop stays damped after a hit
+xtail tail VBNK VSS VSS sg13_lv_nmos w=0.7u l=5u $ Ik, 0.7 of a tail unit, 18 nA at tt: Ma's share, the return, stays near 11 nA
 * integrator
 * A second pair on the same followers with its own mirror load drives Ckf.
 * It balances at any leakage, so the baseline sits at VREF plus the offset of
@@ -57,6 +57,6 @@ xrf kf kg VSS rhigh w=0.5u l=16.1u b=5 $ 300 kohm: six 16.1 um stripes, 100 um a
 xckg kg VDD cap_cmim w=14.73u l=6.79u $ 150 fF: 3.5 MHz, keeps the integrator's noise off the compensation gate; 100 um2 as 10 x 10 um
 * compensation device and the diode into IN
 xm2 f kg VDD VDD sg13_lv_pmos w=0.15u l=10u $ W/L 0.015 at 18 to 30 nA, strong inversion; still the largest noise source at the CSA output
-xpc IN IN f VDD sg13_lv_pmos w=6u l=1u $ diode from F into IN: F at IN plus 0.2 to 0.3 V
-xpb IN VBNK VSS VSS sg13_lv_nmos w=0.15u l=10u $ a few nA out of IN, as xti: keeps the diode conducting with no sensor leakage
+xpc IN IN f VDD sg13_lv_pmos w=1u l=1u $ diode from F into IN, F at IN plus 0.3 to 0.4 V; two 0.5 um fingers share F, so F's junction is small
+xpb IN VBNK VSS VSS sg13_lv_nmos w=0.5u l=10u $ 9 to 13 nA out of IN over the corners: keeps the diode's 1/gm, and so F's lag, short with no sensor leakage
 .ends krum
