@@ -15,12 +15,14 @@ block = Block("krum")
 unit = pcell("nmos", w="1u", l="5u", ng=1)                 # tail units
 unit_small = pcell("nmos", w="0.16u", l="5u", ng=1)        # integrator tail xit
 follower_row = pcell("nmos", w="6u", l="3u", ng=4)         # dummy, half, half, dummy
-return_pair = pcell("nmos", w="4u", l="1u", ng=2)          # xma | xmb
+return_pair = pcell("nmos", w="3u", l="1u", ng=3)          # xma, xma, xmb: 1 um fingers on one tail
+tail_cell = pcell("nmos", w="0.7u", l="5u", ng=1)          # xtail, beside the pair
 integrator_row = pcell("nmos", w="6u", l="2u", ng=6)       # D A B B A D, 1 um fingers
 mirror = pcell("pmos", w="2u", l="8u", ng=2)               # xla | xlb
-diode = pcell("pmos", w="6u", l="1u", ng=2)                # xpc, two fingers
+diode = pcell("pmos", w="1u", l="1u", ng=2)                # xpc, two 0.5 um fingers
 compensation = pcell("pmos", w="0.15u", l="10u", ng=1)     # xm2
-sinks = pcell("nmos", w="0.3u", l="10u", ng=2)             # xpb | xti
+sink_in = pcell("nmos", w="0.5u", l="10u", ng=1)           # xpb
+sink_ac = pcell("nmos", w="0.15u", l="10u", ng=1)          # xti
 switch_pair = pcell("nmos", w="0.3u", l="0.13u", ng=2)     # xsg | xsf
 inverter_n_cell = pcell("nmos", w="0.15u", l="0.13u", ng=1)  # xin, xhn
 inverter_p = pcell("pmos", w="0.6u", l="0.13u", ng=2)        # xhp | xip
@@ -48,9 +50,10 @@ Y_R1 = 7.8           # follower row 1: dummy, A, B, dummy
 Y_R2 = 10.2          # follower row 2: dummy, B, A, dummy
 Y_INT = 13.4         # integrating pair: dummy, A, B, B, A, dummy
 Y_P1 = 18.55         # mirror load
-Y_P2 = 20.5          # compensation device, PMOS gates
+Y_P2 = 20.5          # xpc and xm2 at the F column, PMOS inverter
 Y_NTAP = 21.45
-Y_SINK = 22.6       # xpb | xti
+Y_TI = 22.6          # xti
+Y_PB = 23.5          # xpb, above the return pair's gate pads
 Y_LOGIC = 23.75      # NMOS inverters
 Y_TOPTAP = 24.75
 X_MAIN = 5.7         # left edge of the tail bank and the integrating pair
@@ -59,12 +62,14 @@ PITCH = 1.36         # tail columns; neighbouring gates merge into one sheet
 
 # ---------------------------------------------------------------- tail bank
 # Five units each for the two followers, interleaved with equal centroids
-# within half a column, the return tail at the left end and the integrator
-# tail at the right end. One poly sheet is the common gate VBNK.
-ROW = "TABBABAABBA"
+# within half a column, and the integrator tail at the right end. One poly
+# sheet is the common gate VBNK. The left column stays empty: the return
+# tail xtail sits up beside the return pair, so that the tail node is short.
+ROW = ".ABBABAABBA"
 tail_columns = []
 for index, group in enumerate(ROW):
-    tail_columns.append((group, Placed(unit, X_MAIN + PITCH * index, Y_TAIL, rotated=True)))
+    if group != ".":
+        tail_columns.append((group, Placed(unit, X_MAIN + PITCH * index, Y_TAIL, rotated=True)))
 x_it = X_MAIN + PITCH * (len(ROW) - 1) + 1.29
 tail_columns.append(("I", Placed(unit_small, x_it, Y_TAIL, rotated=True)))
 
@@ -74,9 +79,9 @@ top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(X_MAIN - 
 box("m1", X_MAIN - 0.3, Y_TAP, X_MAIN - 0.3 + 15.6, Y_TAIL + 0.23)
 pin("VSS", "m1", X_MAIN - 0.3, Y_TAP, X_MAIN + 0.3, Y_TAP + 0.3)
 
-# contact the gate sheet at its left end
+# contact the gate sheet at its left end, across the empty column
 x_vbnk = X_MAIN - 0.6
-box("poly", x_vbnk - 0.15, Y_TAIL + 1.0, X_MAIN - 0.1, Y_TAIL + 2.0)
+box("poly", x_vbnk - 0.15, Y_TAIL + 1.0, X_MAIN + PITCH - 0.1, Y_TAIL + 2.0)
 poly_contact(x_vbnk, Y_TAIL + 1.5)
 via(x_vbnk, Y_TAIL + 1.5, "m1", "m4")
 
@@ -99,8 +104,19 @@ FB_2, FA_2 = Y_R2 + 0.3, Y_R2 + 1.2      # tracks over row 2
 VREF_LOW, OUT_LOW = Y_R1 - 0.34, Y_R1 - 0.85
 OUT_HIGH, VREF_HIGH = Y_R2 + 1.84, Y_R2 + 2.35
 x_join = {"VREF": X_MAIN - 1.5, "OUT": X_MAIN - 0.5}   # left of the tail bank
-for y in (FA_1, FB_1, FB_2, FA_2):
-    hline("m2", X_FOLLOW, row1.stripes[-1].right + 0.1, y)
+# Each track runs only as far as the stripes and risers it joins, so fa and
+# fb lie side by side over as little length as the rows allow.
+X_FB_RISER = 7.4               # fb on up to xmb's gate
+spine_fa = drain_x["A"][3]     # the A riser that goes on up as fa's spine, clear of fb's riser
+spine_fb = drain_x["B"][0]     # the B riser that joins the two fb tracks
+TRACK_SPAN = {
+    FA_1: (drain_x["A"][0] - 0.2, drain_x["A"][-1] + 0.2),  # A risers, row 1's fa stripes
+    FB_1: (spine_fb - 0.2, row1.stripes[-1].right + 0.1),   # B risers, row 1's fb stripes, xsf
+    FB_2: (X_FB_RISER - 0.15, row2.stripes[1].right + 0.1),  # row 2's fb stripes, the riser
+    FA_2: (spine_fa - 0.2, row2.stripes[-1].right + 0.1),    # row 2's fa stripes, xsg
+}
+for y, (left, right) in TRACK_SPAN.items():
+    hline("m2", left, right, y)
 # Each bus runs only as far as its last gate, 0.2 um wide, so that OUT
 # carries little wiring.
 for y, net, last in ((VREF_LOW, "VREF", 1), (OUT_LOW, "OUT", 2), (OUT_HIGH, "OUT", 1), (VREF_HIGH, "VREF", 2)):
@@ -145,58 +161,32 @@ for net, low, high in (("OUT", OUT_LOW, OUT_HIGH), ("VREF", VREF_LOW, VREF_HIGH)
 pin("OUT", "m3", x_join["OUT"] - 0.15, OUT_LOW + 1.0, x_join["OUT"] + 0.15, OUT_LOW + 1.4)
 pin("VREF", "m3", x_join["VREF"] - 0.15, VREF_LOW + 1.0, x_join["VREF"] + 0.15, VREF_LOW + 1.4)
 
-# ---------------------------------------------------------------- return pair
-# xma and xmb share their source, the tail, turned upright left of the
-# followers: drain f at the bottom, supply at the top. Gates reach out to
-# the left: fa on the lower finger, fb on the upper.
-Y_PAIR = 8.28
-pair = Placed(return_pair, X_MAIN, Y_PAIR, rotated=True)
-f_bar, tail_bar, vdd_bar = pair.stripes
-FA_FEED = pair.gates[0].center().y
-x_pair_gate = X_MAIN - 0.55
-for gate in pair.gates:
-    y = gate.center().y
-    box("poly", x_pair_gate - 0.15, y - 0.3, gate.left + 0.01, y + 0.3)
-    poly_contact(x_pair_gate, y)
-    via(x_pair_gate, y, "m1", "m2")
-x_f = X_MAIN + 1.2
-via(x_f, f_bar.center().y, "m1", "m4")
-via(X_MAIN + 0.5, vdd_bar.center().y, "m1", "m5")
-
 # ---------------------------------------------------------------- risers
 # Every follower column rises to its track over row 1; one of each group
-# goes on up as the spine of its node.
-spine_fa = drain_x["A"][0]
-spine_fb = drain_x["B"][0]
+# goes on up as the spine of its node. fa's spine is an A column near the
+# middle, so that fb's riser to the return pair has no fa beside it.
 for x in drain_x["A"]:
     vline("m3", x, Y_TAIL + 5.4, FA_1 + 0.15)
     via(x, FA_1, "m2", "m3")
 for x in drain_x["B"]:
     vline("m3", x, Y_TAIL + 5.4, FB_1 + 0.15)
     via(x, FB_1, "m2", "m3")
-hline("m2", spine_fa - 0.2, X_FOLLOW + 0.2, FA_1)
-hline("m2", spine_fa - 0.2, X_FOLLOW + 0.2, FA_2)
-hline("m2", x_pair_gate - 0.2, spine_fa + 0.2, FA_FEED)
-hline("m2", x_pair_gate - 0.2, X_FOLLOW + 0.2, FB_2)
-for y in (FA_FEED, FA_2):
-    via(spine_fa, y, "m2", "m3")
+via(spine_fa, FA_2, "m2", "m3")
 vline("m3", spine_fb, Y_TAIL + 5.4, FB_2 + 0.15)
 via(spine_fb, FB_2, "m2", "m3")
-
-# return tail up to the shared source of xma and xmb
-x_tail = drain_x["T"][0]
-vline("m3", x_tail, Y_TAIL + 5.4, tail_bar.center().y)
-via(x_tail, tail_bar.center().y, "m1", "m3")
 
 # ---------------------------------------------------------------- integrating pair
 # One row with shared sources: dummy, A, B, B, A, dummy. The dummies have
 # their drains and sources on ia and their gates on the tail, so they stay off.
+# The fa bus and the tracks sit right above the row, the A and dummy gates
+# contacted just over the channel, so that no gate poly climbs into the
+# return pair's corridor above.
 pair_i = Placed(integrator_row, X_MAIN, Y_INT)
-IA_TRACK, ITAIL_TRACK, KF_TRACK = Y_INT + 0.5, Y_INT + 1.5, Y_INT + 2.5
-GB_BUS, FA_BUS = Y_INT - 0.34, Y_INT + 4.34
+IA_TRACK, FA_BUS, ITAIL_TRACK, KF_TRACK = Y_INT + 0.5, Y_INT + 1.25, Y_INT + 1.8, Y_INT + 2.35
+GB_BUS = Y_INT - 0.34
 x_end = pair_i.stripes[-1].right
 # The fingers are 1 um tall: each stripe's first metal runs up over the
-# three tracks.
+# tracks.
 for stripe in pair_i.stripes:
     box("m1", stripe.left, stripe.bottom, stripe.right, KF_TRACK + 0.15)
 for y in (IA_TRACK, KF_TRACK):
@@ -212,15 +202,12 @@ for gate, net in zip(pair_i.gates, ["itail", "fa", "gb", "gb", "fa", "itail"]):
         poly_contact(x, GB_BUS)
         via(x, GB_BUS, "m1", "m2")
     else:
-        box("poly", gate.left, gate.top, gate.right, FA_BUS + 0.16)
-        poly_contact(x, FA_BUS)
-        if net == "fa":
-            via(x, FA_BUS, "m1", "m2")
-        else:
-            # run down over the dummy's own channel to the tail track
-            box("m1", x - 0.08, ITAIL_TRACK, x + 0.08, FA_BUS)
-            via(x, ITAIL_TRACK, "m1", "m2")
-hline("m2", spine_fa - 0.2, pair_i.gates[4].center().x + 0.2, FA_BUS)
+        # fa gates on the fa bus, dummy gates straight on the tail track
+        y = FA_BUS if net == "fa" else ITAIL_TRACK
+        box("poly", gate.left, gate.top, gate.right, y + 0.16)
+        poly_contact(x, y)
+        via(x, y, "m1", "m2")
+hline("m2", pair_i.gates[1].center().x - 0.2, pair_i.gates[4].center().x + 0.2, FA_BUS)
 vline("m3", spine_fa, FA_1, FA_BUS + 0.15)
 via(spine_fa, FA_BUS, "m2", "m3")
 
@@ -231,7 +218,8 @@ via(x_itail, ITAIL_TRACK, "m2", "m3")
 
 # ---------------------------------------------------------------- hold switches
 # xsg | xsf share their drain gb, right of the pair: fa from row 2's track,
-# fb from row 2's track, held and heldb from the inverters above.
+# fb from row 1's (row 2's fb track ends at its own stripes), held and
+# heldb from the inverters above.
 X_SWITCH = 21.2
 Y_SWITCH = Y_INT - 0.1
 switches = Placed(switch_pair, X_SWITCH, Y_SWITCH)
@@ -240,9 +228,9 @@ hline("m2", pair_i.gates[2].center().x - 0.2, s_gb.center().x + 0.15, GB_BUS)
 box("m1", s_gb.center().x - 0.1, GB_BUS, s_gb.center().x + 0.1, s_gb.top)
 via(s_gb.center().x, GB_BUS, "m1", "m2")
 Y_FEED = GB_BUS - 0.56
-for stripe, track in ((s_fa, FA_2), (s_fb, FB_2)):
+for stripe, track in ((s_fa, FA_2), (s_fb, FB_1)):
     x = stripe.center().x
-    hline("m2", X_FOLLOW, x + 0.2, track)
+    hline("m2", TRACK_SPAN[track][1] - 0.3, x + 0.2, track)
     via(x, track, "m2", "m3")
     vline("m3", x, track, Y_FEED)
     via(x, Y_FEED, "m1", "m3")
@@ -296,66 +284,152 @@ via(l_kf.center().x, Y_P1 + 0.5, "m1", "m2")
 via(x_kf, KF_TOWER, "m2", "m4")
 hline("m4", 0.63, x_kf, KF_TOWER)
 
-# ---------------------------------------------------------------- xpc
-# The diode from F into IN: two fingers, IN outside, F in the middle.
-X_PC = 0.6
-diode_pc = Placed(diode, X_PC, Y_P1)
+# ---------------------------------------------------------------- the node F
+# F joins xma's drain, xpc's middle diffusion and xm2's drain, and all its
+# wiring delays the return into IN. The three stand in one column at the
+# left end of the PMOS rows, so that F is about 4 um of Metal1 alone: xm2 in
+# the lower PMOS row with its drain at the left end, xpc just left of it, and
+# the return pair right above xpc in a notch of the well. No other wire runs
+# along F, VBNK rises 5 um to its right, and the supply plate is four metals up.
+X_F = 4.0                     # F's column: the middle stripes of xpc and of the pair
+
+# xpc: IN, F, IN, two 0.5 um fingers; the gate pads below sit on one IN
+# strap that also joins the outer stripes, so F's side stays clear
+diode_pc = Placed(diode, X_F - 1.53, Y_P2)
 pc_in0, pc_f, pc_in1 = diode_pc.stripes
-y_pc = diode_pc.gates[0].top + 0.16
+Y_IN_STRAP = Y_P2 - 0.32
 for gate in diode_pc.gates:
-    box("poly", gate.left, gate.top - 0.01, gate.right, y_pc + 0.15)
-    poly_contact(gate.center().x, y_pc)
-box("m1", pc_in0.left, y_pc - 0.08, pc_in1.right, y_pc + 0.08)
+    x = gate.center().x
+    box("poly", x - 0.15, Y_IN_STRAP - 0.15, x + 0.15, gate.bottom + 0.01)
+    poly_contact(x, Y_IN_STRAP, m1_half=(0.15, 0.13))
+box("m1", pc_in0.left, Y_IN_STRAP - 0.13, pc_in1.right, Y_IN_STRAP + 0.13)
 for stripe in (pc_in0, pc_in1):
-    box("m1", stripe.left, stripe.top, stripe.right, y_pc)
+    box("m1", stripe.left, Y_IN_STRAP - 0.13, stripe.right, stripe.bottom)
 
-# ---------------------------------------------------------------- compensation device
-X_P2 = 5.6
-comp = Placed(compensation, X_P2, Y_P2)
+# xm2 just right of xpc, its drain on the left; the kg pad below the gate at
+# that end, so that kg comes from the resistor on the left without crossing
+# VBNK, and the supply end runs up to the tap rail
+comp = Placed(compensation, X_F + 1.8, Y_P2)
 m2_f, m2_vdd = comp.stripes
-x_kg_pad = comp.gates[0].left + 0.5
-y_kg_pad = comp.gates[0].top + 0.15
-box("poly", x_kg_pad - 0.15, comp.gates[0].top - 0.01, x_kg_pad + 0.15, y_kg_pad + 0.15)
-poly_contact(x_kg_pad, y_kg_pad)
-via(x_kg_pad, y_kg_pad, "m1", "m4")
+x_kg_pad = comp.gates[0].left + 0.28
+box("poly", x_kg_pad - 0.15, Y_IN_STRAP - 0.15, x_kg_pad + 0.15, comp.gates[0].bottom + 0.01)
+poly_contact(x_kg_pad, Y_IN_STRAP)
+via(x_kg_pad, Y_IN_STRAP, "m1", "m4")
+box("m1", m2_vdd.left, m2_vdd.bottom, m2_vdd.right, Y_NTAP + 0.1)
 
-# kg: left head of the resistor, the Ckg tower and the compensation gate
-KG_TOWER = 23.5
+# the return pair above xpc, out of the well: tail, fa, F, fa, tail, fb,
+# VDD. xma's two 1 um fingers share F, one small diffusion over xpc's; xmb,
+# half of xma, is a third finger of the same width on the same tail, so the
+# 2:1 ratio holds whatever the narrow-width shift. No dummy: one that LVS
+# drops would hang its gate on the tail or F.
+Y_PAIR = round(diode_pc.active.top + 0.62, 3)      # 0.31 um either side of the well edge
+pair = Placed(return_pair, X_F - 1.53, Y_PAIR)
+tail_a, f_pair, tail_b, vdd_b = pair.stripes
+ma_left, ma_right, mb_gate = pair.gates
+
+# F: up from xpc's middle to the pair's, and across under the pair to xm2's
+# drain, 0.2 um clear of xpc's IN stripe
+Y_F_RUN = diode_pc.active.top + 0.28
+box("m1", pc_f.left, pc_f.top, pc_f.right, f_pair.bottom)
+box("m1", pc_f.left, Y_F_RUN - 0.08, m2_f.right, Y_F_RUN + 0.08)
+box("m1", m2_f.left, m2_f.top, m2_f.right, Y_F_RUN + 0.08)
+
+# gate pads above the pair: xma's two gates joined by a poly bridge over F
+# and contacted over the left one, away from F; xmb's beside
+PAD_Y = pair.active.top + 0.35
+box("poly", ma_left.left, ma_left.top - 0.01, ma_right.right, PAD_Y + 0.15)
+poly_contact(ma_left.center().x, PAD_Y)
+x_fb_pad = mb_gate.center().x
+box("poly", x_fb_pad - 0.15, mb_gate.top - 0.01, x_fb_pad + 0.15, PAD_Y + 0.15)
+poly_contact(x_fb_pad, PAD_Y)
+
+# xmb's drain to the supply plate just below the pair, clear of the tail
+# strap and 0.5 um from F's run
+y_vdd_b = Y_F_RUN + 0.07
+box("m1", vdd_b.left, y_vdd_b - 0.15, vdd_b.right, vdd_b.bottom)
+via(vdd_b.center().x, y_vdd_b, "m1", "m5")
+
+# xtail right of the pair, at xm2's well edge: its drain and both tail
+# stripes of the pair on one short Metal2 strap over the pair
+xtail = Placed(tail_cell, pair.active.right + 0.29, round(comp.active.top + 0.62, 3))
+xt_tail, xt_vss = xtail.stripes
+Y_TAIL_STRAP = min(pair.active.center().y, xt_tail.top - 0.15)
+hline("m2", tail_a.center().x - 0.15, xt_tail.center().x + 0.15, Y_TAIL_STRAP, width=0.2)
+for stripe in (tail_a, tail_b, xt_tail):
+    via(stripe.center().x, Y_TAIL_STRAP, "m1", "m2")
+
+# fb: row 2's track west to a riser left of fa's, up the mirror's left
+# part to xmb's pad
+vline("m3", X_FB_RISER, FB_2 - 0.15, PAD_Y + 0.15, width=0.2)
+via(X_FB_RISER, FB_2, "m2", "m3")
+via(X_FB_RISER, PAD_Y, "m2", "m3")
+hline("m2", x_fb_pad - 0.15, X_FB_RISER + 0.15, PAD_Y)
+via(x_fb_pad, PAD_Y, "m1", "m2")
+
+# fa: from the integrating pair's left A gate up to xma's pad, west over the
+# pair's pads on Metal2, one track above fb's
+x_fa_riser = pair_i.gates[1].center().x
+Y_FA_TOP = PAD_Y + 0.55
+via(x_fa_riser, FA_BUS, "m2", "m3")
+vline("m3", x_fa_riser, FA_BUS, Y_FA_TOP + 0.15)
+via(x_fa_riser, Y_FA_TOP, "m2", "m3")
+x_fa_pad = ma_left.center().x
+hline("m2", x_fa_pad - 0.15, x_fa_riser + 0.15, Y_FA_TOP)
+box("m1", x_fa_pad - 0.08, PAD_Y, x_fa_pad + 0.08, Y_FA_TOP)
+via(x_fa_pad, Y_FA_TOP, "m1", "m2")
+
+# ---------------------------------------------------------------- kg
+# left head of the resistor up to the Ckg tower, then east under the mirror's
+# left end to xm2's pad
+KG_TOWER = 19.4
 x_kg = head_kg.x
 via(x_kg, head_kg.y, "m1", "m4")
 vline("m4", x_kg, head_kg.y, KG_TOWER)
-hline("m4", 0.63, x_kg + 0.15, KG_TOWER)
-hline("m4", x_kg - 0.15, x_kg_pad, y_kg_pad)
-
-# f: drain of xma up to xm2's drain and the middle of xpc
-y_f = Y_P2 - 0.3
-vline("m4", x_f, f_bar.center().y, y_f + 0.15)
-hline("m4", pc_f.center().x - 0.15, x_f + 0.15, y_f)
-via(m2_f.center().x, y_f, "m1", "m4")
-box("m1", m2_f.left, y_f, m2_f.right, m2_f.top)
-via(pc_f.center().x, y_f, "m1", "m4")
+hline("m4", 0.63, x_kg_pad + 0.15, KG_TOWER)
+vline("m4", x_kg_pad, KG_TOWER - 0.15, Y_IN_STRAP + 0.15)
 
 # ---------------------------------------------------------------- sinks
-# xpb | xti share their source: IN at the left end beside xpc, hold_ac at the
-# right end under the hold capacitor. Gates from VBNK on Metal4.
-sinks_row = Placed(sinks, X_PC, Y_SINK)
-k_in, k_vss, k_ac = sinks_row.stripes
-y_vbnk = sinks_row.gates[0].top + 0.15
-x_vbnk_riser = 7.5
-pads = [x_vbnk_riser, sinks_row.gates[1].left + 0.3]
-for gate, x in zip(sinks_row.gates, pads):
-    box("poly", x - 0.15, gate.top - 0.01, x + 0.15, y_vbnk + 0.15)
-    poly_contact(x, y_vbnk)
-via(pads[0], y_vbnk, "m1", "m4")
-via(pads[1], y_vbnk, "m1", "m2")
-hline("m2", pads[0] - 0.15, pads[1] + 0.15, y_vbnk)
-hline("m4", x_vbnk - 0.15, x_vbnk_riser + 0.15, Y_TAIL + 1.5)
-vline("m4", x_vbnk_riser, Y_TAIL + 1.5, y_vbnk)
+# xti at the right under the hold capacitor, hold_ac at its right end; xpb
+# above the return pair, IN at its left end over the pin. Both sources and
+# xtail's meet on Metal1 at the top tap rail.
+sink_ti = Placed(sink_ac, 11.46, Y_TI)
+k_vss, k_ac = sink_ti.stripes
+sink_pb = Placed(sink_in, 0.6, Y_PB)
+k_in, k_vss_pb = sink_pb.stripes
+box("m1", k_vss.left, xt_vss.top + 0.08, xt_vss.right, xt_vss.top + 0.24)
+box("m1", xt_vss.left, xt_vss.top, xt_vss.right, xt_vss.top + 0.24)
+box("m1", k_vss.left, xt_vss.top + 0.08, k_vss.right, k_vss.bottom)
+
+# VBNK on Metal4 from its pin up a riser 7 um clear of F to the gates of
+# xtail, xti and xpb
+X_VBNK_RISER = 11.0
+pads = []
+x = X_VBNK_RISER
+y = xtail.active.top + 0.24
+box("poly", x - 0.15, xtail.gates[0].top - 0.01, x + 0.15, y + 0.15)
+poly_contact(x, y)
+pads.append((x, y))
+x, y = sink_ti.gates[0].left + 0.22, sink_ti.gates[0].top + 0.15
+box("poly", x - 0.15, sink_ti.gates[0].top - 0.01, x + 0.15, y + 0.15)
+poly_contact(x, y)
+pads.append((x, y))
+x, y = sink_pb.gates[0].right - 0.44, sink_pb.active.top + 0.22
+box("poly", x - 0.15, sink_pb.gates[0].top - 0.01, x + 0.15, y + 0.15)
+poly_contact(x, y)
+pads.append((x, y))
+for x, y in pads:
+    via(x, y, "m1", "m4")
+    hline("m4", min(x, X_VBNK_RISER) - 0.15, max(x, X_VBNK_RISER) + 0.15, y)
+hline("m4", x_vbnk - 0.15, X_VBNK_RISER + 0.15, Y_TAIL + 1.5)
+vline("m4", X_VBNK_RISER, Y_TAIL + 1.5, max(y for x, y in pads) + 0.15)
 pin("VBNK", "m4", x_vbnk - 0.15, Y_TAIL + 1.35, x_vbnk + 0.15, Y_TAIL + 1.65)
 
-# IN: the diode's outer stripes down to the sink's drain
-box("m1", pc_in0.left, y_pc, pc_in0.right, k_in.bottom + 0.1)
-pin("IN", "m1", pc_in0.left, y_pc + 0.1, pc_in0.right, y_pc + 0.4)
+# IN: xpc's left stripe west and up the cell's edge, over the pin, to xpb's
+# drain
+Y_IN_RUN = diode_pc.active.center().y
+box("m1", k_in.left, Y_IN_RUN - 0.08, pc_in0.right, Y_IN_RUN + 0.08)
+box("m1", k_in.left, Y_IN_RUN - 0.08, k_in.right, k_in.bottom)
+pin("IN", "m1", 0.67, 21.99, 0.83, 22.29)
 
 # ---------------------------------------------------------------- hold logic
 # Two inverters: PMOS beside xm2 with gate pads below, NMOS above the sinks
@@ -419,7 +493,7 @@ via(x_heldb_sw, Y_HELDB, "m2", "m3")
 hline("m2", heldb_g[0] - 0.15, x_heldb_sw + 0.15, Y_HELDB)
 x_hb = p_heldb.center().x
 via(x_hb, Y_HELDB, "m2", "m3")
-Y_HELDB_N = Y_SINK
+Y_HELDB_N = Y_TI
 vline("m3", x_hb, Y_HELDB, Y_DRAIN_N)
 n_heldb, n_vss = input_n.stripes
 hline("m3", n_heldb.center().x - 0.15, x_hb + 0.15, Y_DRAIN_N)
@@ -431,7 +505,7 @@ via(inv_gate[0], Y_HELDB_N, "m1", "m2")
 box("m1", inv_gate[0] - 0.08, Y_HELDB_N, inv_gate[0] + 0.08, inv_gate[1])
 
 # NMOS supplies up to the top tap rail
-for stripe in (n_vss, n_vss_inv, k_vss):
+for stripe in (n_vss, n_vss_inv, k_vss, k_vss_pb):
     stripe_up(stripe, Y_TOPTAP + 0.1)
 
 # hold_ac on Metal4: the Ch tower, xip gate, xin gate and the sink's drain
@@ -455,19 +529,23 @@ via(X_HOLD, Y_HOLD, "m2", "m5")
 pin("HOLD", "m2", WIDTH - 0.4, Y_HOLD - 0.15, WIDTH, Y_HOLD + 0.15)
 
 # ---------------------------------------------------------------- wells and taps
-# One well for every PMOS, tapped along its top; a substrate tap rail above
-# the NMOS logic, strapped to the bottom rail on Metal4 at the right edge.
+# One well for every PMOS, tapped along its top right of the notch that
+# holds the return pair and xtail (xpc's own well rises 0.2 um into the
+# notch); a substrate tap rail above the NMOS logic, strapped to the bottom
+# rail on Metal4 at the right edge.
 WELL_LEFT, WELL_RIGHT = 0.29, WIDTH - 0.3
 well_bottom = Y_P1 - 0.31
 well_top = Y_NTAP + 0.76
-box("nwell", WELL_LEFT, well_bottom, WELL_RIGHT, well_top)
-X_NTAP = 4.2            # clear of xpc's gate pads
+notch_bottom = comp.active.top + 0.31
+notch_right = xtail.active.right + 0.42
+box("nwell", WELL_LEFT, well_bottom, WELL_RIGHT, notch_bottom)
+box("nwell", notch_right, notch_bottom - 0.01, WELL_RIGHT, well_top)
+X_NTAP = notch_right + 0.3
 ntap = pcell("ntap1", w=f"{WELL_RIGHT - 1.25 - X_NTAP:.2f}u", l="0.52u")
 top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(pya.DVector(X_NTAP, Y_NTAP))))
-box("m1", X_P1, Y_NTAP, WELL_RIGHT - 0.3, Y_NTAP + 0.52)
+box("m1", X_NTAP, Y_NTAP, WELL_RIGHT - 0.3, Y_NTAP + 0.52)
 pin("VDD", "m1", WELL_RIGHT - 1.3, Y_NTAP, WELL_RIGHT - 0.3, Y_NTAP + 0.52)
-stripe_up(m2_vdd, Y_NTAP + 0.1)
-via(10.0, Y_NTAP + 0.26, "m1", "m5")
+via(X_NTAP + 1.4, Y_NTAP + 0.26, "m1", "m5")
 
 top_tap = pcell("ptap1", w="12u", l="0.3u")
 top.insert(pya.DCellInstArray(top_tap.cell_index(), pya.DTrans(pya.DVector(10.5, Y_TOPTAP))))
