@@ -386,6 +386,42 @@ schematic's comments now give the sink's real current and a lapse of 1 to
 the step, inside the shortest hold (signoff run signoff/krum.toml: SIGNOFF
 PASS).
 
+### Damped return and short F (redrawn)
+
+**F loaded by its wiring.** The drawing before the sizes of 0a3fca0 ran F
+as about 16 um of Metal4 from the return pair, low in the block, up to xm2 and
+xpc, under the Ckf plate and 0.6 um beside the VBNK riser: 5.3 fF of wiring
+to nets other than IN, 2.0 fF of it to VBNK, 1.6 to VDD and 0.5 to kg
+(`signoff run signoff/krum.toml --only drc,lvs,pex` on the tree of 6f1dc38).
+Fix: xm2 keeps its row with its drain at the left end, xpc (two 0.5 um
+fingers) stands just left of it and the return pair right above xpc in a
+notch of the well, xma's two 1 um fingers sharing one F diffusion. F is
+4 um of Metal1 with no wire along it: 0.47 fF to nets other than IN and
+0.26 fF to IN (`signoff run signoff/krum.toml` on fd1b459; 0.49 fF in the
+channel's extraction, `signoff run signoff/channel.toml --only
+drc,lvs,pex` on the same tree). xtail moved from the tail bank to beside
+the pair: the tail node carries 1.06 fF (1.33 fF before). fb carries
+10.91 fF (10.63 fF before): its riser to the pair's new place, against
+follower tracks that now end at the stripes they join.
+
+**Return current short at slow_cold.** On fd1b459 `signoff run
+signoff/krum.toml` gives return_current 5.43 nA at tt, 6.57 nA at fast_cold
+and 4.77 nA at slow_cold, under the 5 nA bar; DRC, LVS and extraction pass.
+Cause: the new sizes leave the schematic 0.15 nA of margin (5.15 nA at
+slow_cold, `signoff sim signoff/krum.toml krum_return --schematic`), and
+the drawing loses 0.38 nA in two ways. xma is drawn as two 1 um fingers,
+whose narrow-width shift the schematic's single 2 um finger misses: the
+schematic with ng=2 on xma gives 4.96 nA, the extracted netlist with xma
+as one 2 um finger 4.94 nA. HOLD's edge reaches kg and kf through the Ckg
+and Ch plates (kg to hold_ac 0.34 fF, as in the earlier drawing) and lowers
+xm2's current: 4.93 nA with those capacitors taken out. (The last three
+figures: ngspice on scratch copies of the slow_cold run folders of the two
+commands above, one line edited.) Not fixed: it needs a device change,
+which the layout may not make. On the same extraction xtail at w = 0.75 um
+gives 5.17 nA at slow_cold, and at w = 0.8 um 5.59, 6.14 and 7.17 nA at
+slow_cold, tt and fast_cold (scratch copies as above, xtail's line
+edited).
+
 ## Amplifier layout
 
 ### Schematic
