@@ -5,11 +5,12 @@
 xfa fa VREF VDD VSS sg13_lv_nmos w=3u l=3u $ 9 um2: 1.3 mV offset sigma, which moves the baseline
 xfb fb OUT VDD VSS sg13_lv_nmos w=3u l=3u $ matches xfa; moderate inversion, so its gate charge is bootstrapped
 * Each follower is drawn as two halves crosswise in two rows, a dummy at
-* each end of a row, tied whole to the source beside it.
-xfd1 fa fa fa VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 1 left
-xfd2 fb fb fb VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 1 right
-xfd3 fb fb fb VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 2 left
-xfd4 fa fa fa VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 2 right
+* each end of a row on the source beside it, its gate on VSS: fb drives the
+* return pair, and a dummy's gate on fb slowed it enough to ring after a hit.
+xfd1 fa VSS fa VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 1 left
+xfd2 fb VSS fb VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 1 right
+xfd3 fb VSS fb VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 2 left
+xfd4 fa VSS fa VSS sg13_lv_nmos w=1.5u l=3u $ dummy, row 2 right
 xsa fa VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ five tail units, 125 nA
 xsb fb VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ matches xsa
 * return pair
@@ -19,8 +20,8 @@ xsb fb VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ matches xsa
 * Ma returns its share of Ik into IN once a hit turns the pair over. Mb
 * dumps into VDD, so the integrator below never sees the returned charge.
 xma f fa tail VSS sg13_lv_nmos w=2u l=1u $ weak inversion at about 12 nA
-xmb VDD fb tail VSS sg13_lv_nmos w=1u l=1u $ half of xma: Ma takes about 55 % of Ik at rest, so the linear return (Cf over the pair's gm) slows to about 40 ns and the return loop stays damped after a hit
-xtail tail VBNK VSS VSS sg13_lv_nmos w=0.7u l=5u $ Ik, 0.7 of a tail unit, 18 nA at tt: Ma's share, the return, stays near 11 nA
+xmb VDD fb tail VSS sg13_lv_nmos w=1u l=1u $ half of xma: Ma takes about 60 % of Ik at rest, so the linear return (Cf over the pair's gm) slows to about 40 ns and the return loop stays damped after a hit
+xtail tail VBNK VSS VSS sg13_lv_nmos w=0.8u l=5u $ Ik, 0.8 of a tail unit, 21 nA at tt: Ma's share, the return, about 12 nA; 0.7 left 4.8 nA for a 50 mV step at slow_cold
 * integrator
 * A second pair on the same followers with its own mirror load drives Ckf.
 * It balances at any leakage, so the baseline sits at VREF plus the offset of
@@ -56,7 +57,7 @@ xckf kf VDD cap_cmim w=20.45u l=15.845u $ 0.5 pF; 324 um2 as 18 x 18 um, shaped 
 xrf kf kg VSS rhigh w=0.5u l=16.1u b=5 $ 300 kohm: six 16.1 um stripes, 100 um as drawn by the kit's cell
 xckg kg VDD cap_cmim w=14.73u l=6.79u $ 150 fF: 3.5 MHz, keeps the integrator's noise off the compensation gate; 100 um2 as 10 x 10 um
 * compensation device and the diode into IN
-xm2 f kg VDD VDD sg13_lv_pmos w=0.15u l=10u $ W/L 0.015 at 18 to 30 nA, strong inversion; still the largest noise source at the CSA output
+xm2 f kg VDD VDD sg13_lv_pmos w=0.3u l=10u $ W/L 0.03 at 20 to 35 nA, strong inversion: KF moves 30 mV for 10 nA of leakage, and the integrator's gain of about 30 turns that into the baseline's shift; the largest noise source at the CSA output
 xpc IN IN f VDD sg13_lv_pmos w=1u l=1u $ diode from F into IN, F at IN plus 0.3 to 0.4 V; two 0.5 um fingers share F, so F's junction is small
 xpb IN VBNK VSS VSS sg13_lv_nmos w=0.5u l=10u $ 9 to 13 nA out of IN over the corners: keeps the diode's 1/gm, and so F's lag, short with no sensor leakage
 .ends krum
