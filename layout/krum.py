@@ -16,11 +16,11 @@ unit = pcell("nmos", w="1u", l="5u", ng=1)                 # tail units
 unit_small = pcell("nmos", w="0.16u", l="5u", ng=1)        # integrator tail xit
 follower_row = pcell("nmos", w="6u", l="3u", ng=4)         # dummy, half, half, dummy
 return_pair = pcell("nmos", w="3u", l="1u", ng=3)          # xma, xma, xmb: 1 um fingers on one tail
-tail_cell = pcell("nmos", w="0.7u", l="5u", ng=1)          # xtail, beside the pair
+tail_cell = pcell("nmos", w="0.8u", l="5u", ng=1)          # xtail, beside the pair
 integrator_row = pcell("nmos", w="6u", l="2u", ng=6)       # D A B B A D, 1 um fingers
 mirror = pcell("pmos", w="2u", l="8u", ng=2)               # xla | xlb
 diode = pcell("pmos", w="1u", l="1u", ng=2)                # xpc, two 0.5 um fingers
-compensation = pcell("pmos", w="0.15u", l="10u", ng=1)     # xm2
+compensation = pcell("pmos", w="0.3u", l="10u", ng=1)     # xm2
 sink_in = pcell("nmos", w="0.5u", l="10u", ng=1)           # xpb
 sink_ac = pcell("nmos", w="0.15u", l="10u", ng=1)          # xti
 switch_pair = pcell("nmos", w="0.3u", l="0.13u", ng=2)     # xsg | xsf
@@ -52,11 +52,13 @@ Y_INT = 13.4         # integrating pair: dummy, A, B, B, A, dummy
 Y_P1 = 18.55         # mirror load
 Y_P2 = 20.5          # xpc and xm2 at the F column, PMOS inverter
 Y_NTAP = 21.45
-Y_TI = 22.6          # xti
+Y_TI = 22.7          # xti
 Y_PB = 23.5          # xpb, above the return pair's gate pads
-Y_LOGIC = 23.75      # NMOS inverters
+Y_LOGIC = 23.85      # NMOS inverters
 Y_TOPTAP = 24.75
 X_MAIN = 5.7         # left edge of the tail bank and the integrating pair
+X_DUMMY_VSS = 6.3    # VSS up the empty tail column to the follower dummies' gates
+X_VSS = 22.6         # VSS strap on Metal4 at the right edge
 X_FOLLOW = 8.0       # follower rows
 PITCH = 1.36         # tail columns; neighbouring gates merge into one sheet
 
@@ -137,15 +139,24 @@ for row, nets, gates, pad_y, inward in (
             box("poly", gate.left, gate.top, gate.right, pad_y + 0.16)
         poly_contact(x, pad_y)
         if net in ("fa", "fb"):
-            # tie the dummy gate to its outer source
-            stripe = row.stripes[0] if index == 0 else row.stripes[-1]
-            sx = stripe.center().x
-            box("m1", min(sx, x) - 0.08, pad_y - 0.08, max(sx, x) + 0.08, pad_y + 0.08)
-            box("m1", sx - 0.08, min(pad_y, stripe.bottom), sx + 0.08, max(pad_y, stripe.top))
+            # dummy gates on VSS: the left ones on Metal1 down the empty
+            # tail column to the bottom rail, the right ones on Metal2 east
+            # to the Metal4 strap at the right edge
+            if index == 0:
+                box("m1", X_DUMMY_VSS - 0.1, pad_y - 0.08, x + 0.08, pad_y + 0.08)
+            else:
+                # row 2's goes up to Metal4 between the switch feeds
+                x_up, y_run = (X_VSS, pad_y) if row is row1 else (X_VSS - 0.7, pad_y - 0.09)
+                via(x, pad_y, "m1", "m2")
+                hline("m2", x - 0.15, x_up + 0.15, y_run, width=0.2)
+                via(x_up, y_run, "m2", "m4")
+                hline("m4", x_up - 0.15, X_VSS + 0.15, y_run)
         else:
             bus = {("VREF", -1): VREF_LOW, ("OUT", -1): OUT_LOW, ("OUT", 1): OUT_HIGH, ("VREF", 1): VREF_HIGH}[(net, inward)]
             box("m1", x - 0.1, min(pad_y, bus), x + 0.1, max(pad_y, bus))
             via(x, bus, "m1", "m2")
+
+vline("m1", X_DUMMY_VSS, Y_TAP, Y_R2 + 1.84 + 0.08, width=0.2)
 
 # join the drains of both rows and tie them to the supply plate
 drain = row1.stripes[2].center().x
@@ -550,7 +561,6 @@ via(X_NTAP + 1.4, Y_NTAP + 0.26, "m1", "m5")
 top_tap = pcell("ptap1", w="12u", l="0.3u")
 top.insert(pya.DCellInstArray(top_tap.cell_index(), pya.DTrans(pya.DVector(10.5, Y_TOPTAP))))
 box("m1", 10.5, Y_TOPTAP, WIDTH - 0.05, Y_TOPTAP + 0.3)
-X_VSS = WIDTH - 0.2
 box("m1", X_MAIN - 0.3, Y_TAP, WIDTH - 0.05, Y_TAP + 0.3)
 via(X_VSS, Y_TAP + 0.15, "m1", "m4")
 via(X_VSS, Y_TOPTAP + 0.15, "m1", "m4")
