@@ -422,6 +422,40 @@ gives 5.17 nA at slow_cold, and at w = 0.8 um 5.59, 6.14 and 7.17 nA at
 slow_cold, tt and fast_cold (scratch copies as above, xtail's line
 edited).
 
+### Layout after 6de1e87 (xtail 0.8 um, xm2 0.3 um, dummy gates on VSS)
+
+**LVS after the schematic change.** 6de1e87 left the drawing of fd1b459
+behind: LVS failed on xtail's and xm2's widths and on the follower dummies'
+gates, still tied to their sources. Fix (5b1d4da): the kit cells at the new
+widths; the left dummies' gate pads on a Metal1 line up the empty tail
+column to the bottom VSS rail, the right ones on Metal2 east to the Metal4
+VSS strap at the right edge. On the way, on drafts of that commit
+(`signoff run signoff/krum.toml --only drc,lvs,pex`): row 2's right pad went
+up to Metal4 at the strap, where its Metal3 landing merged with xsf's fb
+feed and shorted fb to VSS (LVS: fb unmatched); it now goes up 0.7 um
+further left, 0.09 um under the pad row, between the two switch feeds
+(which also cleared an M2.b space). xtail's taller gate came within 0.18 um
+of xti's (Gat.b): xti moved up 0.1 um and the NMOS inverters with it (their
+pads then hit xti's gate, Gat.b again).
+
+**Figures on 5b1d4da** (`signoff run signoff/krum.toml -j 3`: SIGNOFF
+PASS). return_current 6.14 nA at tt, 5.59 at slow_cold, 7.16 at fast_cold.
+F 0.47 fF of wiring to nets other than IN. fb 8.27 fF of wiring, OUT
+excluded (9.97 fF on fd1b459): fa 2.76, VSS 2.41, VDD 1.59, VBNK 0.47; its
+dummies' gate pads and ties are off it. Magic gives fb's follower
+diffusion as as = 2.47 pm2, ps = 31.7 um on one dummy: the four 1.5 um
+stripes that the dummies at the row ends need.
+
+**Not reached.** fb's 5 fF: the rest lies in the fa and fb tracks over the
+rows, the five tail risers and the 12.8 um riser to the return pair, and
+needs the follower rows and the pair nearer each other. The hold nodes'
+couplings are as on fd1b459: hold_ac to kg 0.34 fF and to kf 0.16 fF
+through Ckg's and Ch's top plates, 1.72 um apart, and Ch's tower; TopMetal1
+needs 1.64 um width and space, so no grounded strip fits between the
+plates, and the outline leaves at most 2.9 um between them. held (0.20 fF)
+and heldb (0.15 fF) reach ia where their Metal2 runs to the inverters cross
+the mirror's gate, held reaches itail (0.12 fF) beside the xit riser.
+
 ## Amplifier layout
 
 ### Schematic
