@@ -97,8 +97,8 @@ for group, column in tail_columns:
 
 # ---------------------------------------------------------------- followers
 # Two rows with shared drains: row 1 is dummy, A, B, dummy and row 2 dummy,
-# B, A, dummy, so the halves of xfa and xfb sit crosswise. Each dummy is tied
-# whole to its neighbouring source.
+# B, A, dummy, so the halves of xfa and xfb sit crosswise. Each dummy sits on
+# its neighbouring source with its gate on VSS.
 row1 = Placed(follower_row, X_FOLLOW, Y_R1)
 row2 = Placed(follower_row, X_FOLLOW, Y_R2)
 FA_1, FB_1 = Y_R1 + 0.3, Y_R1 + 1.2      # tracks over row 1
