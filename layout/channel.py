@@ -311,7 +311,7 @@ for net, name, step in (("ta", "TA", -1.0), ("tb", "TB", 0.0)):
 # Krummenacher cell's top band; east there on Metal3 under its supply
 # plate, and down to the west end of the HOLD line, which meets the
 # channel's east edge.
-Y_OUT_BIAS, X_OUT_DROP, Y_OUT_BAND = 28.3, 41.0, 25.0
+Y_OUT_BIAS, X_OUT_DROP, Y_OUT_BAND = 28.3, 41.0, 24.6
 out = extent("disc", "OUT")
 x_rise_out, y_disc_out = snap(out.right - 0.15), pins["disc"]["OUT"][2]
 land("OUT", "disc", "OUT", x_rise_out, y_disc_out)

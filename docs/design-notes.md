@@ -386,6 +386,76 @@ schematic's comments now give the sink's real current and a lapse of 1 to
 the step, inside the shortest hold (signoff run signoff/krum.toml: SIGNOFF
 PASS).
 
+### Damped return and short F (redrawn)
+
+**F loaded by its wiring.** The drawing before the sizes of 0a3fca0 ran F
+as about 16 um of Metal4 from the return pair, low in the block, up to xm2 and
+xpc, under the Ckf plate and 0.6 um beside the VBNK riser: 5.3 fF of wiring
+to nets other than IN, 2.0 fF of it to VBNK, 1.6 to VDD and 0.5 to kg
+(`signoff run signoff/krum.toml --only drc,lvs,pex` on the tree of 6f1dc38).
+Fix: xm2 keeps its row with its drain at the left end, xpc (two 0.5 um
+fingers) stands just left of it and the return pair right above xpc in a
+notch of the well, xma's two 1 um fingers sharing one F diffusion. F is
+4 um of Metal1 with no wire along it: 0.47 fF to nets other than IN and
+0.26 fF to IN (`signoff run signoff/krum.toml` on fd1b459; 0.49 fF in the
+channel's extraction, `signoff run signoff/channel.toml --only
+drc,lvs,pex` on the same tree). xtail moved from the tail bank to beside
+the pair: the tail node carries 1.06 fF (1.33 fF before). fb carries
+10.91 fF (10.63 fF before): its riser to the pair's new place, against
+follower tracks that now end at the stripes they join.
+
+**Return current short at slow_cold.** On fd1b459 `signoff run
+signoff/krum.toml` gives return_current 5.43 nA at tt, 6.57 nA at fast_cold
+and 4.77 nA at slow_cold, under the 5 nA bar; DRC, LVS and extraction pass.
+Cause: the new sizes leave the schematic 0.15 nA of margin (5.15 nA at
+slow_cold, `signoff sim signoff/krum.toml krum_return --schematic`), and
+the drawing loses 0.38 nA in two ways. xma is drawn as two 1 um fingers,
+whose narrow-width shift the schematic's single 2 um finger misses: the
+schematic with ng=2 on xma gives 4.96 nA, the extracted netlist with xma
+as one 2 um finger 4.94 nA. HOLD's edge reaches kg and kf through the Ckg
+and Ch plates (kg to hold_ac 0.34 fF, as in the earlier drawing) and lowers
+xm2's current: 4.93 nA with those capacitors taken out. (The last three
+figures: ngspice on scratch copies of the slow_cold run folders of the two
+commands above, one line edited.) Not fixed: it needs a device change,
+which the layout may not make. On the same extraction xtail at w = 0.75 um
+gives 5.17 nA at slow_cold, and at w = 0.8 um 5.59, 6.14 and 7.17 nA at
+slow_cold, tt and fast_cold (scratch copies as above, xtail's line
+edited).
+
+### Layout after 6de1e87 (xtail 0.8 um, xm2 0.3 um, dummy gates on VSS)
+
+**LVS after the schematic change.** 6de1e87 left the drawing of fd1b459
+behind: LVS failed on xtail's and xm2's widths and on the follower dummies'
+gates, still tied to their sources. Fix (5b1d4da): the kit cells at the new
+widths; the left dummies' gate pads on a Metal1 line up the empty tail
+column to the bottom VSS rail, the right ones on Metal2 east to the Metal4
+VSS strap at the right edge. On the way, on drafts of that commit
+(`signoff run signoff/krum.toml --only drc,lvs,pex`): row 2's right pad went
+up to Metal4 at the strap, where its Metal3 landing merged with xsf's fb
+feed and shorted fb to VSS (LVS: fb unmatched); it now goes up 0.7 um
+further left, 0.09 um under the pad row, between the two switch feeds
+(which also cleared an M2.b space). xtail's taller gate came within 0.18 um
+of xti's (Gat.b): xti moved up 0.1 um and the NMOS inverters with it (their
+pads then hit xti's gate, Gat.b again).
+
+**Figures on 5b1d4da** (`signoff run signoff/krum.toml -j 3`: SIGNOFF
+PASS). return_current 6.14 nA at tt, 5.59 at slow_cold, 7.16 at fast_cold.
+F 0.47 fF of wiring to nets other than IN. fb 8.27 fF of wiring, OUT
+excluded (9.97 fF on fd1b459): fa 2.76, VSS 2.41, VDD 1.59, VBNK 0.47; its
+dummies' gate pads and ties are off it. Magic gives fb's follower
+diffusion as as = 2.47 pm2, ps = 31.7 um on one dummy: the four 1.5 um
+stripes that the dummies at the row ends need.
+
+**Not reached.** fb's 5 fF: the rest lies in the fa and fb tracks over the
+rows, the five tail risers and the 12.8 um riser to the return pair, and
+needs the follower rows and the pair nearer each other. The hold nodes'
+couplings are as on fd1b459: hold_ac to kg 0.34 fF and to kf 0.16 fF
+through Ckg's and Ch's top plates, 1.72 um apart, and Ch's tower; TopMetal1
+needs 1.64 um width and space, so no grounded strip fits between the
+plates, and the outline leaves at most 2.9 um between them. held (0.20 fF)
+and heldb (0.15 fF) reach ia where their Metal2 runs to the inverters cross
+the mirror's gate, held reaches itail (0.12 fF) beside the xit riser.
+
 ## Amplifier layout
 
 ### Schematic
