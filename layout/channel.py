@@ -311,7 +311,7 @@ for net, name, step in (("ta", "TA", -1.0), ("tb", "TB", 0.0)):
 # Krummenacher cell's top band; east there on Metal3 under its supply
 # plate, and down to the west end of the HOLD line, which meets the
 # channel's east edge.
-Y_OUT_BIAS, X_OUT_DROP, Y_OUT_BAND = 28.3, 41.0, 24.6
+Y_OUT_BIAS, X_OUT_DROP, Y_OUT_BAND = 28.3, 41.0, 25.0
 out = extent("disc", "OUT")
 x_rise_out, y_disc_out = snap(out.right - 0.15), pins["disc"]["OUT"][2]
 land("OUT", "disc", "OUT", x_rise_out, y_disc_out)
@@ -389,8 +389,8 @@ stack("vbnd", x_vbnd_disc, y_vbnd, "m2", "m4")
 
 # ---------------------------------------------------------------- vbnk
 # From the foot of the bias block's east VBNK riser down on Metal2 into the
-# Krummenacher cell's top band, west 1 um above the cell's VBNK riser, and
-# down onto its top on Metal4.
+# Krummenacher cell's top band and west onto the top of the cell's VBNK
+# riser.
 bias_vbnk = extent("bias", "VBNK")
 foot = (shape("bias", "VBNK") & dbox(bias_vbnk.right - 0.5, bias_vbnk.bottom, bias_vbnk.right,
                                      bias_vbnk.bottom + 0.5)).bbox().to_dtype(ly.dbu)
@@ -398,13 +398,13 @@ x_vbnk_bias, y_vbnk_bias = snap(foot.center().x), snap(foot.bottom + 0.15)
 land("vbnk", "bias", "VBNK", x_vbnk_bias, y_vbnk_bias)
 krum_vbnk = extent("krum", "VBNK")
 top_end = (shape("krum", "VBNK") & dbox(0, krum_vbnk.top - 0.1, CHANNEL_WIDTH, krum_vbnk.top)).bbox().to_dtype(ly.dbu)
-x_vbnk_krum, y_vbnk_krum = snap(top_end.center().x), snap(top_end.top - 0.1)
+# the riser ends in a via stack from a gate pad; the wire joins that stack,
+# under OUT's Metal3 band across the cell's top band
+x_vbnk_krum, y_vbnk_krum = snap(top_end.left + 0.15), snap(top_end.top - 0.15)
 land("vbnk", "krum", "VBNK", x_vbnk_krum, y_vbnk_krum)
-y_vbnk_band = snap(y_vbnk_krum + 1.0)
 stack("vbnk", x_vbnk_bias, y_vbnk_bias, "m1", "m2")
-run("vbnk", "m2", [(x_vbnk_bias, y_vbnk_bias), (x_vbnk_bias, y_vbnk_band), (x_vbnk_krum, y_vbnk_band)])
-stack("vbnk", x_vbnk_krum, y_vbnk_band, "m2", "m4")
-run("vbnk", "m4", [(x_vbnk_krum, y_vbnk_band), (x_vbnk_krum, y_vbnk_krum)])
+run("vbnk", "m2", [(x_vbnk_bias, y_vbnk_bias), (x_vbnk_bias, y_vbnk_krum), (x_vbnk_krum, y_vbnk_krum)])
+stack("vbnk", x_vbnk_krum, y_vbnk_krum, "m2", "m4")
 
 # ---------------------------------------------------------------- VDD
 # One Metal4 trunk along the foot of the bias block, over its ground rail,
@@ -415,7 +415,7 @@ run("vbnk", "m4", [(x_vbnk_krum, y_vbnk_band), (x_vbnk_krum, y_vbnk_krum)])
 # CSA's well-tap bar feeds the DAC's rail at the channel's foot on Metal1
 # down the gap between the DAC and the CSA.
 SUPPLY = 0.3
-X_KRUM_VDD = 47.0
+X_KRUM_VDD = 46.6      # on the cell's tap bar, 0.6 um west of its own supply via stack
 _, x_vdd_bias, y_vdd_bias = pins["bias"]["VDD"]
 land("VDD", "bias", "VDD", x_vdd_bias, y_vdd_bias)
 Y_TRUNK = snap(pins["bias"]["VSS"][2] + 0.23)
