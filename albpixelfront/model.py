@@ -32,7 +32,8 @@ class Parameters:
     rise: float                 # s, first-order rise of the amplifier
     baseline: list              # V, amplifier output at rest, at each LEAK_FIT
     return_current: list        # A, pair turned over, at each LEAK_FIT
-    linear_range: list          # V, a of Ir tanh(V/a), at each LEAK_FIT
+    linear_range: list          # V, a: Ir/a is the return's slope at rest, at each LEAK_FIT
+    pair_ratio: float           # Ma's current over Mb's at rest, k; 1 for a balanced pair
     return_lag: float           # s, first-order lag of the return behind V
     compensation_corner: float  # Hz, high-pass of the leakage compensation
     offset: float               # V, discriminator trip over VTHR at code 8
@@ -85,16 +86,51 @@ def delay(slopes, delays, slope):
     return float(np.interp(math.log(abs(slope)), np.log(slopes), delays))
 
 
+def return_shape(v, width, ratio):
+    """Share of the full return at V over the balance, for a pair whose Ma
+    carries ratio times Mb's current at rest:
+
+        y = 1 - (k + 1) / (k + exp(V (k + 1) / a))
+
+    Its slope at rest is 1/a, it tends to 1 above the linear range and to
+    -1/k below; a balanced pair (k = 1) gives tanh(V/a).
+    """
+    x = v * (ratio + 1) / width
+    if x > 50:
+        return 1.0
+    return 1.0 - (ratio + 1) / (ratio + math.exp(x))
+
+
+def width_from_steps(small_step, large_step, small, large, ratio):
+    """a and the full return Ir from the returns at a small and a large step.
+
+    The large step need not turn the pair over whole: y(large) falls short
+    of 1 for a wide linear range, so a solves y(small)/y(large) =
+    small/large by bisection, and Ir = large/y(large).
+    """
+    share = small / large
+    if not small_step / large_step < share < 1:
+        raise ModelError(f"a return share of {share:.3f} at the small step has no linear range")
+    low, high = 1e-5, 10.0
+    for _ in range(200):
+        width = math.sqrt(low * high)
+        if return_shape(small_step, width, ratio) / return_shape(large_step, width, ratio) > share:
+            low = width
+        else:
+            high = width
+    return width, large / return_shape(large_step, width, ratio)
+
+
 def pulse(p, electrons, leak, stop_level=None, to_peak=False):
     """Amplifier output over baseline after a hit of electrons at t = 0.
 
     The amplifier integrates the charge with gain G and a first-order rise
-    tau; the Krummenacher pair returns Ir tanh(V/a), a constant current
-    above its linear range a and an exponential return inside it, after a
-    lag tau_k of its followers and pair:
+    tau; the Krummenacher pair returns Ir y(V), a constant current above its
+    linear range a and an exponential return inside it (return_shape),
+    after a lag tau_k of its followers and pair:
 
         tau dV/dt    = G (Q - Qr) - V
-        tau_k dy/dt  = tanh(V/a) - y
+        tau_k dy/dt  = y(V) - y
         dQr/dt       = Ir/q y
 
     Integrated by RK4 until V falls back under stop_level (or to a tenth of
@@ -103,14 +139,15 @@ def pulse(p, electrons, leak, stop_level=None, to_peak=False):
     gain, tau, lag = p.gain, p.rise, p.return_lag
     current = p.at_leak("return_current", leak) / Q_E
     width = p.at_leak("linear_range", leak)
-    if min(gain, tau, lag, current, width) <= 0:
-        raise ModelError("gain, rise, lag, return current and linear range must be positive")
+    ratio = p.pair_ratio
+    if min(gain, tau, lag, current, width, ratio) <= 0:
+        raise ModelError("gain, rise, lag, return current, linear range and pair ratio must be positive")
     end = 0.1 * width if stop_level is None else stop_level
 
     def slope(state):
         v, y, qr = state
         return np.array([(gain * (electrons - qr) - v) / tau,
-                         (math.tanh(v / width) - y) / lag,
+                         (return_shape(v, width, ratio) - y) / lag,
                          current * y])
 
     state, t = np.zeros(3), 0.0

@@ -260,14 +260,21 @@ def run(args):
         if not 0 < got["return_small_na"] < got["return_large_na"]:
             raise BenchError(f"return at {leak * 1e9:g} nA: small step {got['return_small_na']:.2f} nA "
                              f"against large {got['return_large_na']:.2f} nA")
-        got["width"] = SMALL_STEP / math.atanh(got["return_small_na"] / got["return_large_na"])
+        # Ma's share of the tail at rest sets the return's shape
+        if not 0 < got["ib_ref_na"] < got["ik_na"]:
+            raise BenchError(f"return at {leak * 1e9:g} nA: Mb's replica carries {got['ib_ref_na']:.2f} nA "
+                             f"of a {got['ik_na']:.2f} nA tail")
+        got["ratio"] = (got["ik_na"] - got["ib_ref_na"]) / got["ib_ref_na"]
+        got["width"], got["full_na"] = model.width_from_steps(SMALL_STEP, LARGE_STEP, got["return_small_na"],
+                                                              got["return_large_na"], got["ratio"])
         returns[leak] = got
 
     partial = {
         "corner": corner, "vdd": vdd, "gain": 1.0, "rise": 1.0,
         "baseline": [base_0n, base_10n],
-        "return_current": [returns[0.0]["return_large_na"] * 1e-9, returns[10e-9]["return_large_na"] * 1e-9],
+        "return_current": [returns[0.0]["full_na"] * 1e-9, returns[10e-9]["full_na"] * 1e-9],
         "linear_range": [returns[0.0]["width"], returns[10e-9]["width"]],
+        "pair_ratio": returns[10e-9]["ratio"],
         "return_lag": returns[10e-9]["lag_ns"] * 1e-9, "compensation_corner": 1.0,
         "offset": values["offset_mv"] * 1e-3, "trim_step": values["trim_step_mv"] * 1e-3,
         "fire_slope": FIRE_SLOPES, "fire_delay": [values[f"fire{i}_ns"] * 1e-9 for i in range(1, 5)],
@@ -327,6 +334,7 @@ def run(args):
         "return_ratio": parameters.return_current[1] / ideal,
         "return_fit_ratio": return_fit / ideal,
         "linear_range_mv": parameters.linear_range[1] * 1e3,
+        "pair_ratio": parameters.pair_ratio,
         "return_lag_ns": parameters.return_lag * 1e9,
         "offset_mv": values["offset_mv"],
         "threshold_e": model.threshold(parameters, 10e-9),

@@ -28,7 +28,7 @@ rhold hold_src hold 1k
 xk in out vref vdd 0 vbnk hold krum
 
 * replicas of the tail (Ik) and of Mb (Ib_ref) at the pair's own voltages
-xrep rep vbnk 0 0 sg13_lv_nmos w=0.7u l=5u
+xrep rep vbnk 0 0 sg13_lv_nmos w=0.8u l=5u
 vrep rep 0 dc 0.3
 xrepb vdd repbg repbs 0 sg13_lv_nmos w=1u l=1u
 vrepbg repbg 0 dc 0.38

@@ -15,7 +15,7 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 alterparam ramp0 = 0
 reset
 save v(xch.csaout) v(xch.xkrum.kf) v(vdd)
-tran 20n 400u 0 100n uic
+tran 20n 400u 0 50n uic
 let err_csa = abs(v(xch.csaout) - op1.base_op)
 let err_kf = abs(v(xch.xkrum.kf) - tran1.kf_b)
 let err_mv = (err_csa + err_kf + abs(err_csa - err_kf))/2*1e3

@@ -14,7 +14,7 @@ def parameters(**changes):
     values = {
         "corner": "tt", "vdd": 1.2, "gain": 22e-6, "rise": 8e-9,
         "baseline": [0.600, 0.602], "return_current": [9e-9, 9e-9],
-        "linear_range": [0.065, 0.065], "return_lag": 14e-9, "compensation_corner": 1e5,
+        "linear_range": [0.065, 0.065], "pair_ratio": 1.0, "return_lag": 14e-9, "compensation_corner": 1e5,
         "offset": 0.003, "trim_step": 0.004,
         "fire_slope": [0.5e6, 2e6, 8e6, 30e6], "fire_delay": [17e-9, 12e-9, 8.6e-9, 6.9e-9],
         "release_slope": [0.1e6, 0.3e6, 1e6, 3e6], "release_delay": [26e-9, 19e-9, 13e-9, 10e-9],
@@ -193,3 +193,37 @@ def test_undershoot_after_out_falls():
     assert model_bench.undershoot(wave, 1.2) == pytest.approx(0.01, abs=1e-9)
     with pytest.raises(model_bench.BenchError):
         model_bench.undershoot(np.column_stack([time, csa, time, np.zeros(time.size)]), 1.2)
+
+
+def test_return_shape_of_a_balanced_pair_is_tanh():
+    for v in (-0.1, -0.01, 0.0, 0.02, 0.2):
+        assert model.return_shape(v, 0.065, 1.0) == pytest.approx(math.tanh(v / 0.065), abs=1e-12)
+
+
+def test_return_shape_of_an_offset_pair():
+    # slope 1/a at rest, full return above the linear range, -1/k below it
+    for ratio in (0.5, 1.5, 3.0):
+        slope = (model.return_shape(1e-6, 0.09, ratio) - model.return_shape(-1e-6, 0.09, ratio)) / 2e-6
+        assert slope == pytest.approx(1 / 0.09, rel=1e-4)
+        assert model.return_shape(2.0, 0.09, ratio) == pytest.approx(1.0)
+        assert model.return_shape(-2.0, 0.09, ratio) == pytest.approx(-1 / ratio, rel=1e-6)
+    # a pair that favours Ma saturates sooner above the balance than tanh
+    assert model.return_shape(0.1, 0.09, 1.5) > math.tanh(0.1 / 0.09)
+
+
+def test_width_from_steps_inverts_the_shape_in_both_orders():
+    for ratio in (0.5, 1.0, 1.5, 3.0):
+        small = model.return_shape(0.015, 0.09, ratio) * 7e-9
+        large = model.return_shape(0.15, 0.09, ratio) * 7e-9
+        width, full = model.width_from_steps(0.015, 0.15, small, large, ratio)
+        assert width == pytest.approx(0.09, rel=1e-6)
+        assert full == pytest.approx(7e-9, rel=1e-6)
+    wide = model.width_from_steps(0.015, 0.15, 0.2, 1.0, 1.5)[0]
+    narrow = model.width_from_steps(0.015, 0.15, 0.4, 1.0, 1.5)[0]
+    assert wide > narrow
+
+
+def test_width_from_steps_refuses_a_share_without_a_linear_range():
+    for share in (0.05, 1.0, 1.2):
+        with pytest.raises(model.ModelError):
+            model.width_from_steps(0.015, 0.15, share, 1.0, 1.0)
