@@ -19,7 +19,7 @@ return_pair = pcell("nmos", w="3u", l="1u", ng=3)          # xma, xma, xmb: 1 um
 tail_cell = pcell("nmos", w="0.8u", l="5u", ng=1)          # xtail, beside the pair
 integrator_row = pcell("nmos", w="6u", l="2u", ng=6)       # D A B B A D, 1 um fingers
 mirror = pcell("pmos", w="2u", l="8u", ng=2)               # xla | xlb
-diode = pcell("pmos", w="1u", l="1u", ng=2)                # xpc, two 0.5 um fingers
+diode = pcell("pmos", w="6u", l="1u", ng=2)                # xpc, two 3 um fingers, F in the middle
 compensation = pcell("pmos", w="0.3u", l="10u", ng=1)     # xm2
 sink_in = pcell("nmos", w="0.5u", l="10u", ng=1)           # xpb
 sink_ac = pcell("nmos", w="0.15u", l="10u", ng=1)          # xti
@@ -50,10 +50,10 @@ Y_R1 = 7.8           # follower row 1: dummy, A, B, dummy
 Y_R2 = 10.2          # follower row 2: dummy, B, A, dummy
 Y_INT = 13.4         # integrating pair: dummy, A, B, B, A, dummy
 Y_P1 = 18.55         # mirror load
-Y_P2 = 20.5          # xpc and xm2 at the F column, PMOS inverter
+Y_P2 = 20.5          # xm2 at the F column, PMOS inverter
 Y_NTAP = 21.45
 Y_TI = 22.7          # xti
-Y_PB = 23.5          # xpb, above the return pair's gate pads
+Y_PB = 23.99         # xpb, its gate 0.18 um above the return pair's gate pads
 Y_LOGIC = 23.85      # NMOS inverters
 Y_TOPTAP = 24.75
 X_MAIN = 5.7         # left edge of the tail bank and the integrating pair
@@ -298,17 +298,23 @@ hline("m4", 0.63, x_kf, KF_TOWER)
 # ---------------------------------------------------------------- the node F
 # F joins xma's drain, xpc's middle diffusion and xm2's drain, and all its
 # wiring delays the return into IN. The three stand in one column at the
-# left end of the PMOS rows, so that F is about 4 um of Metal1 alone: xm2 in
-# the lower PMOS row with its drain at the left end, xpc just left of it, and
-# the return pair right above xpc in a notch of the well. No other wire runs
+# left end of the PMOS rows, so that F is about 6 um of Metal1 alone: xm2 in
+# the upper PMOS row with its drain at the left end, xpc left of it down
+# beside the mirror load, and the return pair right above xpc in a notch of
+# the well. No other wire runs
 # along F, VBNK rises 5 um to its right, and the supply plate is four metals up.
 X_F = 4.0                     # F's column: the middle stripes of xpc and of the pair
 
-# xpc: IN, F, IN, two 0.5 um fingers; the gate pads below sit on one IN
-# strap that also joins the outer stripes, so F's side stays clear
-diode_pc = Placed(diode, X_F - 1.53, Y_P2)
+# xpc: IN, F, IN, two 3 um fingers; the gate pads below sit on one IN
+# strap that also joins the outer stripes, so F's side stays clear. It stands
+# in the slot left of the mirror load, from the resistor's head up to
+# 0.62 um under the pair, and 0.21 um left of the load's active; F's stripe
+# is then 0.74 um left of the pair's and joins it over the run to xm2.
+X_DIODE = round(X_P1 - 0.21 - 3.06, 3)
+Y_DIODE = Y_P1 - 0.02        # pSD 0.31 um over the resistor's EXTBlock (EXTB.c)
+diode_pc = Placed(diode, X_DIODE, Y_DIODE)
 pc_in0, pc_f, pc_in1 = diode_pc.stripes
-Y_IN_STRAP = Y_P2 - 0.32
+Y_IN_STRAP = Y_DIODE - 0.32   # 0.35 um over the kf head's via
 for gate in diode_pc.gates:
     x = gate.center().x
     box("poly", x - 0.15, Y_IN_STRAP - 0.15, x + 0.15, gate.bottom + 0.01)
@@ -323,9 +329,10 @@ for stripe in (pc_in0, pc_in1):
 comp = Placed(compensation, X_F + 1.8, Y_P2)
 m2_f, m2_vdd = comp.stripes
 x_kg_pad = comp.gates[0].left + 0.28
-box("poly", x_kg_pad - 0.15, Y_IN_STRAP - 0.15, x_kg_pad + 0.15, comp.gates[0].bottom + 0.01)
-poly_contact(x_kg_pad, Y_IN_STRAP)
-via(x_kg_pad, Y_IN_STRAP, "m1", "m4")
+KG_PAD_Y = Y_P2 - 0.32
+box("poly", x_kg_pad - 0.15, KG_PAD_Y - 0.15, x_kg_pad + 0.15, comp.gates[0].bottom + 0.01)
+poly_contact(x_kg_pad, KG_PAD_Y)
+via(x_kg_pad, KG_PAD_Y, "m1", "m4")
 box("m1", m2_vdd.left, m2_vdd.bottom, m2_vdd.right, Y_NTAP + 0.1)
 
 # the return pair above xpc, out of the well: tail, fa, F, fa, tail, fb,
@@ -338,25 +345,26 @@ pair = Placed(return_pair, X_F - 1.53, Y_PAIR)
 tail_a, f_pair, tail_b, vdd_b = pair.stripes
 ma_left, ma_right, mb_gate = pair.gates
 
-# F: up from xpc's middle to the pair's, and across under the pair to xm2's
-# drain, 0.2 um clear of xpc's IN stripe
+# F: up from xpc's middle to one run under the pair, which takes the pair's
+# F stripe and goes on to xm2's drain, 0.2 um clear of xpc's IN stripe
 Y_F_RUN = diode_pc.active.top + 0.28
-box("m1", pc_f.left, pc_f.top, pc_f.right, f_pair.bottom)
+box("m1", pc_f.left, pc_f.top, pc_f.right, Y_F_RUN + 0.08)
+box("m1", f_pair.left, Y_F_RUN - 0.08, f_pair.right, f_pair.bottom)
 box("m1", pc_f.left, Y_F_RUN - 0.08, m2_f.right, Y_F_RUN + 0.08)
 box("m1", m2_f.left, m2_f.top, m2_f.right, Y_F_RUN + 0.08)
 
 # gate pads above the pair: xma's two gates joined by a poly bridge over F
 # and contacted over the left one, away from F; xmb's beside
-PAD_Y = pair.active.top + 0.35
+PAD_Y = pair.active.top + 0.33    # 0.18 um over the stripes: xpb above stays under the top tap
 box("poly", ma_left.left, ma_left.top - 0.01, ma_right.right, PAD_Y + 0.15)
 poly_contact(ma_left.center().x, PAD_Y)
 x_fb_pad = mb_gate.center().x
 box("poly", x_fb_pad - 0.15, mb_gate.top - 0.01, x_fb_pad + 0.15, PAD_Y + 0.15)
 poly_contact(x_fb_pad, PAD_Y)
 
-# xmb's drain to the supply plate just below the pair, clear of the tail
-# strap and 0.5 um from F's run
-y_vdd_b = Y_F_RUN + 0.07
+# xmb's drain to the supply plate below the pair, 0.58 um right of F's run
+# and under it, so that its via stack clears the tail strap
+y_vdd_b = Y_F_RUN - 0.38
 box("m1", vdd_b.left, y_vdd_b - 0.15, vdd_b.right, vdd_b.bottom)
 via(vdd_b.center().x, y_vdd_b, "m1", "m5")
 
@@ -364,7 +372,10 @@ via(vdd_b.center().x, y_vdd_b, "m1", "m5")
 # stripes of the pair on one short Metal2 strap over the pair
 xtail = Placed(tail_cell, pair.active.right + 0.29, round(comp.active.top + 0.62, 3))
 xt_tail, xt_vss = xtail.stripes
-Y_TAIL_STRAP = min(pair.active.center().y, xt_tail.top - 0.15)
+# xtail stays at xm2's well edge while the pair sits higher over the tall
+# xpc: the strap lies across the pair's lower edge and xtail's top, its
+# landings 0.18 um over F's run
+Y_TAIL_STRAP = round(Y_F_RUN + 0.08 + 0.18 + 0.15, 3)
 hline("m2", tail_a.center().x - 0.15, xt_tail.center().x + 0.15, Y_TAIL_STRAP, width=0.2)
 for stripe in (tail_a, tail_b, xt_tail):
     via(stripe.center().x, Y_TAIL_STRAP, "m1", "m2")
@@ -380,7 +391,7 @@ via(x_fb_pad, PAD_Y, "m1", "m2")
 # fa: from the integrating pair's left A gate up to xma's pad, west over the
 # pair's pads on Metal2, one track above fb's
 x_fa_riser = pair_i.gates[1].center().x
-Y_FA_TOP = PAD_Y + 0.55
+Y_FA_TOP = PAD_Y + 0.75      # 0.45 um over fb's pad track, which it runs along
 via(x_fa_riser, FA_BUS, "m2", "m3")
 vline("m3", x_fa_riser, FA_BUS, Y_FA_TOP + 0.15)
 via(x_fa_riser, Y_FA_TOP, "m2", "m3")
@@ -397,7 +408,7 @@ x_kg = head_kg.x
 via(x_kg, head_kg.y, "m1", "m4")
 vline("m4", x_kg, head_kg.y, KG_TOWER)
 hline("m4", 0.63, x_kg_pad + 0.15, KG_TOWER)
-vline("m4", x_kg_pad, KG_TOWER - 0.15, Y_IN_STRAP + 0.15)
+vline("m4", x_kg_pad, KG_TOWER - 0.15, KG_PAD_Y + 0.15)
 
 # ---------------------------------------------------------------- sinks
 # xti at the right under the hold capacitor, hold_ac at its right end; xpb
@@ -424,15 +435,21 @@ x, y = sink_ti.gates[0].left + 0.22, sink_ti.gates[0].top + 0.15
 box("poly", x - 0.15, sink_ti.gates[0].top - 0.01, x + 0.15, y + 0.15)
 poly_contact(x, y)
 pads.append((x, y))
-x, y = sink_pb.gates[0].right - 0.44, sink_pb.active.top + 0.22
-box("poly", x - 0.15, sink_pb.gates[0].top - 0.01, x + 0.15, y + 0.15)
+# xpb's pad below its gate's right end, on the riser: above the gate there
+# is no room under the top tap since xpb sits higher over the tall xpc
+x, y = sink_pb.gates[0].right - 0.15, sink_pb.gates[0].bottom - 0.23
+box("poly", x - 0.15, y - 0.15, x + 0.15, sink_pb.gates[0].bottom + 0.01)
 poly_contact(x, y)
 pads.append((x, y))
 for x, y in pads:
     via(x, y, "m1", "m4")
     hline("m4", min(x, X_VBNK_RISER) - 0.15, max(x, X_VBNK_RISER) + 0.15, y)
 hline("m4", x_vbnk - 0.15, X_VBNK_RISER + 0.15, Y_TAIL + 1.5)
-vline("m4", X_VBNK_RISER, Y_TAIL + 1.5, max(y for x, y in pads) + 0.15)
+# the riser ends where the channel's VBNK wire lands, as before xpb's pad
+# moved down: a Metal4 end over xpb's gate
+VBNK_LANDING = (10.5, 24.22)
+hline("m4", VBNK_LANDING[0] - 0.15, X_VBNK_RISER + 0.15, VBNK_LANDING[1])
+vline("m4", X_VBNK_RISER, Y_TAIL + 1.5, VBNK_LANDING[1] + 0.15)
 pin("VBNK", "m4", x_vbnk - 0.15, Y_TAIL + 1.35, x_vbnk + 0.15, Y_TAIL + 1.65)
 
 # IN: xpc's left stripe west and up the cell's edge, over the pin, to xpb's
@@ -558,8 +575,10 @@ box("m1", X_NTAP, Y_NTAP, WELL_RIGHT - 0.3, Y_NTAP + 0.52)
 pin("VDD", "m1", WELL_RIGHT - 1.3, Y_NTAP, WELL_RIGHT - 0.3, Y_NTAP + 0.52)
 via(X_NTAP + 1.4, Y_NTAP + 0.26, "m1", "m5")
 
-top_tap = pcell("ptap1", w="12u", l="0.3u")
-top.insert(pya.DCellInstArray(top_tap.cell_index(), pya.DTrans(pya.DVector(10.5, Y_TOPTAP))))
+# the top tap starts right of xpb, whose gate now comes within 0.3 um of its
+# pSD (pSD.j); the rail still reaches xpb's source
+top_tap = pcell("ptap1", w="10.9u", l="0.3u")
+top.insert(pya.DCellInstArray(top_tap.cell_index(), pya.DTrans(pya.DVector(11.6, Y_TOPTAP))))
 box("m1", 10.5, Y_TOPTAP, WIDTH - 0.05, Y_TOPTAP + 0.3)
 box("m1", X_MAIN - 0.3, Y_TAP, WIDTH - 0.05, Y_TAP + 0.3)
 via(X_VSS, Y_TAP + 0.15, "m1", "m4")

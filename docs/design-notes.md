@@ -456,6 +456,42 @@ plates, and the outline leaves at most 2.9 um between them. held (0.20 fF)
 and heldb (0.15 fF) reach ia where their Metal2 runs to the inverters cross
 the mirror's gate, held reaches itail (0.12 fF) beside the xit riser.
 
+### xpc at 6 um again (after e601734)
+
+**No room for the 6 um diode.** e601734 put xpc back at w=6u l=1u; drawn in
+the place of the 1 um one (two fingers at the F column under the pair), the
+fingers grew the cell to 26.17 um, shorted IN to VBNK and broke NWell rules.
+Fix: xpc (two 3 um fingers, F in the middle) stands in the slot left of the
+mirror load, from the resistor's heads (its pSD 0.31 um from their EXTBlock,
+EXTB.c) to 0.62 um under the pair, and 0.21 um left of the load's active;
+its F stripe joins the pair's over the run to xm2. The pair and its pads rise
+0.53 um and xpb 0.49 um; the tail strap, xmb's supply via and the fa track
+follow.
+
+**VBNK under OUT's band.** xpb's VBNK pad, still above its gate, raised the
+riser's top into the channel's OUT band on Metal3 (`make layout`: "OUT on m3
+touches a block shape"). Fix: xpb's pad below its gate's right end on the
+riser, and the riser's Metal4 end kept at (10.5, 24.22) where the channel's
+VBNK wire lands. With the top tap 0.05 um higher the channel grew 0.05 um
+(it clears the cell's top shapes); xpc 0.02 um lower and the pair's pads
+0.02 um nearer its stripes kept the tap at 24.75 um.
+
+**Top tap near xpb's gate.** `signoff run signoff/krum.toml --only drc,lvs`:
+pSD.j, the top tap's pSD 0.3 um from xpb's raised gate. Fix: the tap starts
+at 11.6 um, right of xpb; the Metal1 rail still reaches xpb's source.
+
+**fb over its bar.** The first extraction gave fb 8.28 fF of wiring (OUT
+excluded), above 8.27 fF: the fa track over the pair's pads ran 0.25 um from
+fb's pad track. Fix: the fa track 0.2 um higher.
+
+**Figures** (the commit that adds this note, on e601734; `make layout`,
+`signoff run signoff/krum.toml -j 3` and `signoff run signoff/channel.toml
+-j 3`: both SIGNOFF PASS). Cell 22.80 x 25.55 um, pins unchanged. F 0.74 fF of
+wiring to nets other than IN (0.47 fF with the 1 um diode): VDD 0.21, tail
+0.19, fa 0.15, VSS 0.10. fb 8.14 fF, OUT excluded (8.27 on e601734's
+drawing): fa 2.63, VSS 2.44, VDD 1.58, VBNK 0.48. return_current 6.11 nA at
+tt, 5.57 at slow_cold, 7.12 at fast_cold.
+
 ## Amplifier layout
 
 ### Schematic
