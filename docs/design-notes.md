@@ -1010,3 +1010,45 @@ pair 103 mV at ff, 70 C, 1.08 V, even with the pair at W/L 1/32); the
 pair at L = 10 um gave 1.44 against 2.05 mV at slow_hot. Kept: M2 at
 0.3/10 um, whose lower Vov needs 30 mV of KF for 10 nA (baseline shift
 1.4 mV at slow_hot), at the cost of M2's noise.
+
+**The model read the offset pair as a balanced one.** With Mb half of Ma
+the pair rests off its centre, so its return saturates sooner above the
+balance than tanh(V/a) and tends to -1/k below it. The model kept tanh and
+took the 150 mV step's return, 94 % of the full one for a 95 mV linear
+range, as the full return: model_tot came out 5.6 to 13.4 % (slow_hot) on
+the drawn channel (`signoff run signoff/albpixelfront.toml` on commit
+2323c9b), where the row allows 10 %. Fix: the model's return is
+1 - (k + 1)/(k + exp(V (k + 1)/a)), which is tanh(V/a) for k = 1, with k
+from the replicas of the tail and of Mb at their operating voltages, and a
+and the full return solved from both steps of the block run
+(albpixelfront/model.py, return_shape and width_from_steps, with their
+tests): 0.5 to 4.4 % at the four corners (`signoff sim
+signoff/albpixelfront.toml model` at each corner on the tree of commit
+3d6f08f).
+
+**The start-up run stopped at fast_cold.** With the new Krummenacher cell
+the 400 us start-up transient stopped at 21.6 us with "timestep too small"
+on IREF at fast_cold (same run as above). Fix: TMAX 50 ns instead of 100 ns;
+the run then settles in 24.2 us there (`signoff sim ... startup --corner
+fast_cold` on commit 2323c9b's tree with the change).
+
+**The diode at 1 um left xm2 without headroom.** A 1 um diode set F one
+larger Vsg over IN, and at ss, 0 C, 1.08 V F sat at 0.888 V, leaving xm2
+(0.3/10 um, strong inversion) 7.5 mV short of its saturation bar
+(`signoff run signoff/headroom.toml` on commit 3d6f08f's tree). Tried on the
+schematic: the diode at 2 um (8.9 mV of margin), 2 um with xm2 at 0.4 um
+(18.3 mV), 4/2 um with xm2 at 0.4 um (21.6 mV), xm2 at 0.45 and 0.6 um alone
+(5.4 and 13.0 mV), the keep-alive sink at 0.15 and 0.3 um (13.5 and 4.4 mV),
+all short of 30 mV. Fix: the diode back at 6 um, two 3 um fingers with F in
+the middle, drawn short (commit 32c3239): the least margin is 32.5 mV again,
+set by xcsa.xm4 as before, and F's wiring is 0.74 fF instead of 0.47 fF.
+
+**The channel's OUT met the Krummenacher cell's new VBNK riser.** The
+redrawn cell's VBNK riser ends in its top band, under the channel's OUT band
+on Metal3, and the channel script stopped on the touch. A first fix ran OUT
+0.4 um lower, which left a Metal3 spacing error and put 1.16 fF between OUT
+and VBNK (undershoot 359 and 387 e- at tt against 188 and 209 e- with that
+capacitor removed from the netlist). Fix: OUT keeps its band, and VBNK
+comes in on Metal2 under it and joins the riser's own via stack; the
+cell's supply landing moved 0.4 um west, clear of the cell's new via stack
+(V1.b).
