@@ -97,83 +97,99 @@ def point_key(point):
     return (bool(match[2]), match[1], int(match[2] or 0))
 
 
-# Resolution of a figure, where 1 % is not its measure: a function of the old
-# run's figures giving the step in the figure's unit, and the words for it.
-def _vthr_step(figures):
+# Resolution of a figure, where 1 % is not its measure: a function of the
+# old and new runs' figures giving the step in the figure's unit, and the
+# words for it.
+def _vthr_step(old, new):
     # VTHR bisected 9 times over the 1000 e- step (0.5 to 1.5 times it)
-    return figures.get("gain_uv_per_e", math.nan) * 1e-3 / 512
+    return old.get("gain_uv_per_e", math.nan) * 1e-6 * 1000 / 512
 
 
 def _level(value):
+    """What the solver's tolerances leave of a node voltage."""
     return RELTOL * abs(value) + VNTOL
 
 
-def _level_mv(value):
-    return RELTOL * abs(value) + VNTOL * 1e3
-
-
-def _shift_e(name):
-    # |baseline - level| over the gain: two levels near 0.6 V, each good to
-    # the solver's reltol
-    def step(figures):
-        level = figures.get(name.replace("shift_", "v_").replace("_e", ""), 0.6)
-        return 2 * _level(level) / (figures.get("gain_uv_per_e", math.nan) * 1e-6)
+def _quiet(name):
+    # OUT where it stays low: a level at the solver's tolerance
+    def step(old, new):
+        a, b = old.get(name, math.nan), new.get(name, math.nan)
+        return _level(max(abs(a), abs(b))) if max(abs(a), abs(b)) < 0.1 else math.nan
     return step
 
 
-def _dac_trip(figures):
-    return 40e-6
+def _last_trial(old, new):
+    # the search's last trial fires or not as its charge lands a step either
+    # side: its OUT peak follows thr_found_e
+    moved = abs(old.get("thr_found_e", math.nan) - new.get("thr_found_e", math.nan))
+    return math.inf if 0 < moved <= 100 / 16 else _quiet("thr_out")(old, new)
 
 
-def _dac_lsb(figures):
-    # a step between two trips, each on the 40 uV grid, over the LSB
-    return 2 * 40e-6 / (figures.get("lsb_mv", math.nan) * 1e-3)
+def _levels_mv(old, new):
+    # a difference of two levels near 0.6 V, each at the solver's reltol
+    return 2 * _level(0.6) * 1e3
 
 
+def _shift_e(old, new):
+    # |baseline - level| over the gain: two levels near 0.6 V
+    return 2 * _level(0.6) / (old.get("gain_uv_per_e", math.nan) * 1e-6)
+
+
+def _dac_lsb(old, new):
+    # a step between two trips, each one 40 uV step either way, over the LSB
+    return 2 * 40e-6 / (old.get("lsb_mv", math.nan) * 1e-3)
+
+
+def _dac_lsb_mv(old, new):
+    # the LSB is the end trips' difference over 15
+    return 2 * 40e-6 / 15 * 1e3
+
+
+def _dac_range_e(old, new):
+    return 40e-6 / (old.get("gain_uv_per_e", math.nan) * 1e-6)
+
+
+QUIET = "OUT staying low, at the solver's tolerance (reltol abs(v) + vntol)"
 RESOLUTIONS = {
-    ("*", "vthr_found"): (_vthr_step, "VTHR bisection step, 1000 e- step / 512"),
-    ("*", "thr_found_e"): (lambda f: 100 / 16, "charge bisection step, 100 e- / 16"),
-    ("*", "thr_out"): (lambda f: _level(f.get("thr_out", 0)) if f.get("thr_out", 1) < 0.1 else math.nan,
-                       "a quiet run's OUT, at the solver's tolerance (reltol |v| + vntol)"),
-    ("*", "out_max_500"): (lambda f: _level(f.get("out_max_500", 0)),
-                           "a quiet run's OUT, at the solver's tolerance (reltol |v| + vntol)"),
-    ("*", "out_cal"): (lambda f: _level(f.get("out_cal", 0)),
-                       "a quiet run's OUT, at the solver's tolerance (reltol |v| + vntol)"),
-    ("*", "out_idle"): (lambda f: _level(f.get("out_idle", 0)),
-                        "OUT at rest, at the solver's tolerance (reltol |v| + vntol)"),
-    ("*", "out_start"): (lambda f: _level(f.get("out_start", 0)),
-                         "OUT at rest, at the solver's tolerance (reltol |v| + vntol)"),
-    ("*", "out_end"): (lambda f: _level(f.get("out_end", 0)),
-                       "OUT at rest, at the solver's tolerance (reltol |v| + vntol)"),
-    ("*", "out_end_leak"): (lambda f: _level(f.get("out_end_leak", 0)),
-                            "OUT at rest, at the solver's tolerance (reltol |v| + vntol)"),
-    ("*", "out_end_dark"): (lambda f: _level(f.get("out_end_dark", 0)),
-                            "OUT at rest, at the solver's tolerance (reltol |v| + vntol)"),
-    ("*", "base_drift_mv"): (lambda f: 2 * _level_mv(600),
-                             "difference of two levels near 0.6 V, each at the solver's reltol"),
-    ("*", "kf_drift_mv_per_us"): (lambda f: _level_mv(600),
-                                  "difference of two levels over 2 us, at the solver's reltol"),
-    ("twohit", "shift_500n_e"): (_shift_e("shift_500n_e"), "baseline less a level near 0.6 V, each at the solver's reltol, over the gain"),
-    ("twohit", "shift_1u_e"): (_shift_e("shift_1u_e"), "baseline less a level near 0.6 V, each at the solver's reltol, over the gain"),
-    ("twohit", "shift_2u_e"): (_shift_e("shift_2u_e"), "baseline less a level near 0.6 V, each at the solver's reltol, over the gain"),
-    ("dac", "trip"): (_dac_trip, "DC sweep step, 40 uV"),
-    ("dac", "trip_coarse"): (lambda f: 2e-3, "DC sweep step, 2 mV"),
-    ("dac", "trips[*]"): (_dac_trip, "DC sweep step, 40 uV"),
-    ("dac", "dnl[*]"): (_dac_lsb, "two trips on the 40 uV grid, over the LSB"),
-    ("dac", "dnl_max_lsb"): (_dac_lsb, "two trips on the 40 uV grid, over the LSB"),
-    ("trim", "thr_untrimmed_e"): (lambda f: 300 / 64, "bisection step, 300 e- / 64"),
-    ("trim", "thr_trimmed_e"): (lambda f: 200 / 64, "bisection step, 200 e- / 64"),
-    ("trim", "dynamic_offset_e"): (lambda f: 200 / 64, "the trimmed threshold's bisection step, 200 e- / 64"),
-    ("trim", "thr_typical_e"): (lambda f: 100 / 16, "bisection step, 100 e- / 16"),
-    ("trim", "thr_*c_*_e"): (lambda f: 800 / 256, "bisection step, 800 e- / 256"),
-    ("trim", "vthr_v"): (_vthr_step, "VTHR bisection step, 1000 e- step / 512"),
+    ("*", "vthr_found"): (_vthr_step, "VTHR bisection step, the 1000 e- step / 512"),
+    ("*", "thr_found_e"): (lambda old, new: 100 / 16, "charge bisection step, 100 e- / 16"),
+    ("*", "thr_out"): (_last_trial, "the search's last trial, which fires as thr_found_e lands a step "
+                                    "either side; else " + QUIET),
+    ("*", "out_*"): (None, "OUT's level: where it stays low, the solver's tolerance (reltol abs(v) + "
+                           "vntol); where it fires, 1 %"),
+    ("*", "base_drift_mv"): (_levels_mv, "two levels near 0.6 V, each at the solver's reltol"),
+    ("*", "kf_drift_mv_per_us"): (_levels_mv, "two levels near 0.6 V, each at the solver's reltol"),
+    ("startup", "err_end"): (_levels_mv, "two levels near 0.6 V, each at the solver's reltol"),
+    ("twohit", "shift_*_e"): (_shift_e, "baseline less a level, both near 0.6 V at the solver's reltol, "
+                                        "over the gain"),
+    # measured: the old bench at fast_cold gave 0.2301, 0.2250 and 0.2221 % at
+    # 0.2, 0.1 and 0.5 ns, so its own step moves this small difference of two
+    # 181 ns times by 0.008 points (docs/records/ci-speed.md)
+    ("tot", "leak_shift_pct"): (lambda old, new: 0.008,
+                                "the old bench's own spread over its print step, 0.008 points at fast_cold"),
+    ("dac", "trip"): (lambda old, new: 40e-6, "DC sweep step, 40 uV"),
+    ("dac", "trips[*]"): (lambda old, new: 40e-6 * 1.5, "DC sweep step, 40 uV, on a grid placed by "
+                                                        "the end trips"),
+    ("dac", "dnl[*]"): (_dac_lsb, "two trips a 40 uV step either way, over the LSB"),
+    ("dac", "dnl_max_lsb"): (_dac_lsb, "two trips a 40 uV step either way, over the LSB"),
+    ("dac", "lsb_mv"): (_dac_lsb_mv, "two end trips a 40 uV step either way, over 15"),
+    ("dac", "range_mv"): (lambda old, new: 40e-3, "two end trips a 40 uV step either way, halved"),
+    ("dac", "range_e"): (_dac_range_e, "two end trips a 40 uV step either way, halved, over the gain"),
+    ("trim", "thr_untrimmed_e"): (lambda old, new: 300 / 64, "bisection step, 300 e- / 64"),
+    ("trim", "thr_trimmed_e"): (lambda old, new: 200 / 64, "bisection step, 200 e- / 64"),
+    ("trim", "dynamic_offset_e"): (lambda old, new: 200 / 64, "the trimmed threshold's bisection step, "
+                                                              "200 e- / 64"),
+    ("trim", "thr_typical_e"): (lambda old, new: 100 / 16, "bisection step, 100 e- / 16"),
+    ("trim", "thr_*c_*_e"): (lambda old, new: 800 / 256, "bisection step, 800 e- / 256"),
+    ("trim", "vthr_v"): (_vthr_step, "VTHR bisection step, the 1000 e- step / 512"),
 }
 
 
-def resolution(bench, name, old_figures):
+def resolution(bench, name, old, new):
+    """(step, words) of a figure; nan where 1 % is its only measure."""
     for (where, pattern), (step, words) in RESOLUTIONS.items():
         if where in ("*", bench) and re.fullmatch(re.escape(pattern).replace(r"\*", r"[^\]]*"), name):
-            return step(old_figures), words
+            return (step or _quiet(name))(old, new), words
     return math.nan, ""
 
 
@@ -191,7 +207,7 @@ def compare(old_out, new_out):
                       run_seconds(new_runs[bench, point])))
         for name in list(old) + [name for name in new if name not in old]:
             a, b = old.get(name, math.nan), new.get(name, math.nan)
-            step, words = resolution(bench, name, old)
+            step, words = resolution(bench, name, old, new)
             if math.isnan(a) and math.isnan(b):
                 verdict = "equal"
             elif math.isnan(a) or math.isnan(b):
@@ -210,12 +226,86 @@ def compare(old_out, new_out):
     return rows, times
 
 
+def _number(value):
+    if isinstance(value, float) and math.isnan(value):
+        return "-"
+    if isinstance(value, float) and math.isinf(value):
+        return "a step"
+    return f"{value:.6g}"
+
+
+VERDICTS = ("equal", "within 1 %", "within resolution", "OUTSIDE", "only old", "only new")
+
+
+def figure_table(rows):
+    """One line a bench's figure: its runs, its largest change, and the verdicts."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["bench"], re.sub(r"\[\d+\]$", "[k]", row["figure"])), []).append(row)
+    lines = ["| Bench | Figure | Runs | Largest change | Largest change over its resolution | Resolution | Verdicts |",
+             "|---|---|---|---|---|---|---|"]
+    for (bench, figure), group in groups.items():
+        changes = [abs(row["change_pct"]) for row in group if not math.isnan(row["change_pct"])]
+        over = [abs(row["new"] - row["old"]) / row["resolution"] for row in group
+                if row["resolution"] and not math.isnan(row["resolution"]) and not math.isinf(row["resolution"])
+                and not math.isnan(row["new"] - row["old"])]
+        words = next((row["resolution_is"] for row in group if row["resolution_is"]), "")
+        counts = [f"{sum(row['verdict'] == verdict for row in group)} {verdict}" for verdict in VERDICTS
+                  if any(row["verdict"] == verdict for row in group)]
+        lines.append(f"| {bench} | {figure} | {len(group)} | "
+                     + (f"{max(changes):.3g} %" if changes else "-") + " | "
+                     + (f"{max(over):.2f}" if over else "-") + f" | {words or '1 % of the old figure'} | "
+                     + ", ".join(counts) + " |")
+    return lines
+
+
+def time_table(times):
+    benches = {}
+    for bench, _, old, new in times:
+        total = benches.setdefault(bench, [0, 0.0, 0.0])
+        total[0] += 1
+        total[1] += old
+        total[2] += new
+    lines = ["| Bench | Runs | Before (core-s) | After (core-s) | Before / after |", "|---|---|---|---|---|"]
+    for bench, (count, old, new) in sorted(benches.items(), key=lambda item: -item[1][1]):
+        lines.append(f"| {bench} | {count} | {old:.0f} | {new:.0f} | {old / new:.2f} |")
+    old = sum(total[1] for total in benches.values())
+    new = sum(total[2] for total in benches.values())
+    lines.append(f"| all | {sum(total[0] for total in benches.values())} | {old:.0f} | {new:.0f} | {old / new:.2f} |")
+    return lines
+
+
+def sample_table(rows, bench="trim"):
+    """Each sample's figures, old and new side by side."""
+    samples, names = {}, []
+    for row in rows:
+        if row["bench"] != bench or "_sample_" not in row["point"]:
+            continue
+        samples.setdefault(row["point"], {})[row["figure"]] = row
+        if row["figure"] not in names:
+            names.append(row["figure"])
+    lines = ["| Sample | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    for point in sorted(samples, key=point_key):
+        cells = []
+        for name in names:
+            row = samples[point].get(name)
+            if row is None:
+                cells.append("")
+            elif row["verdict"] == "equal":
+                cells.append(_number(row["old"]))
+            else:
+                cells.append(f"{_number(row['old'])} / {_number(row['new'])}")
+        lines.append(f"| {point.rpartition('_')[2]} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m albpixelfront.ci_speed", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("old")
     parser.add_argument("new")
     parser.add_argument("--csv", type=Path, help="every figure of every run")
+    parser.add_argument("--markdown", type=Path, help="the tables of times, figures and trim samples")
     args = parser.parse_args(argv)
     try:
         rows, times = compare(args.old, args.new)
@@ -229,6 +319,11 @@ def main(argv=None):
             for row in rows:
                 table.writerow({key: f"{value:.10g}" if isinstance(value, float) else value
                                 for key, value in row.items()})
+    if args.markdown:
+        args.markdown.write_text("\n".join(
+            ["## Core-seconds of each bench", "", *time_table(times), "",
+             "## Figures", "", *figure_table(rows), "",
+             "## The trim samples, old / new where they differ", "", *sample_table(rows), ""]))
     counts = {}
     for row in rows:
         counts[row["verdict"]] = counts.get(row["verdict"], 0) + 1
