@@ -6,10 +6,13 @@ count, corner, bench or fault eased, and every figure within 1 % of the old
 one or within its own resolution.
 
 Hand-made: this text and the table of changes. Generated: the tables of
-rows, core-seconds, figures and trim samples, by
-`python3 -m albpixelfront.ci_speed OLD NEW --csv docs/records/ci-speed.csv --markdown FILE`
-(albpixelfront/ci_speed.py), from the run folders named below; every figure of
-every run, old and new, is in docs/records/ci-speed.csv.
+core-seconds, figures and trim samples, by albpixelfront/ci_speed.py of the
+commit that adds this record, from the run folders named below:
+`python3 -m albpixelfront.ci_speed ../wt-ci-old/build/old build/new2 --csv docs/records/ci-speed.csv --markdown FILE`,
+and for the CI run's core-seconds the same with build/signoff/albpixelfront
+for build/new2; the table of rows from the rows that the two `signoff sim`
+commands printed. Every figure of every run, old and new, is in
+docs/records/ci-speed.csv.
 
 ## The runs
 
