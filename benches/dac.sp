@@ -28,15 +28,6 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 * where its trip is not inside.
 alterparam qv = 0
 reset
-* No gmin stepping in the sweeps. Past the trip the discriminator's idle
-* state ends, Newton from it fails, and ngspice's fallback spent most of the
-* bench's time in dynamic and true gmin stepping that failed before source
-* stepping found the fired state. Without them a run takes a third to a half
-* of its time; the solver's path picks which 40 uV step a steep trip lands
-* in, so a trip moves by at most one step, as it did between iteration
-* limits (docs/records/ci-speed.md). The operating point and calibration
-* above keep the default; a reset would too.
-option gminsteps=0
 
 setplot const
 let trips = vector(16)
