@@ -20,7 +20,7 @@ xsb fb VBNK VSS VSS sg13_lv_nmos w=1u l=5u m=5 $ matches xsa
 * Ma returns its share of Ik into IN once a hit turns the pair over. Mb
 * dumps into VDD, so the integrator below never sees the returned charge.
 xma f fa tail VSS sg13_lv_nmos w=2u l=1u $ weak inversion at about 12 nA
-xmb VDD fb tail VSS sg13_lv_nmos w=1u l=1u $ half of xma: Ma takes about 60 % of Ik at rest, so the linear return (Cf over the pair's gm) slows to about 40 ns and the return loop stays damped after a hit
+xmb VDD fb tail VSS sg13_lv_nmos w=1u l=1u $ half of xma: Ma takes about 55 % of Ik at rest, so the linear return (Cf over the pair's gm) slows to about 40 ns against the follower, tail and amplifier lags, which damps the ringing after a hit
 xtail tail VBNK VSS VSS sg13_lv_nmos w=0.8u l=5u $ Ik, 0.8 of a tail unit, 21 nA at tt: Ma's share, the return, about 12 nA; 0.7 left 4.8 nA for a 50 mV step at slow_cold
 * integrator
 * A second pair on the same followers with its own mirror load drives Ckf.

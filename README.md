@@ -134,7 +134,7 @@ commands that made it, failures included:
 |---|---|---|---|
 | bias | spice/bias.spice | NMOS diode on IREF, mirrored into one diode per gate line | layout/bias.py, 38.8 x 9.2 um |
 | csa | spice/csa.spice | input device M1 (8 uA), regulated cascode, PMOS load, Cf, RC low-pass on both bias lines | layout/csa.py, 12.3 x 24.2 um |
-| krum | spice/krum.spice | matched followers; return pair (25 nA tail) into F, a PMOS diode from F to IN; integrating pair with its own mirror on Ckf (0.5 pF); RC filter; compensation PMOS into F; a hold of the integrator while OUT is high | layout/krum.py, 22.8 x 25.6 um |
+| krum | spice/krum.spice | matched followers; return pair, Mb half of Ma, on a 21 nA tail (tt) into F, a short node, and a PMOS diode from F to IN with a 9 to 13 nA keep-alive sink; integrating pair with its own mirror on Ckf (0.5 pF); RC filter; compensation PMOS into F; a hold of the integrator while OUT is high | layout/krum.py, 22.8 x 25.6 um |
 | disc | spice/disc.spice | NMOS pair in weak inversion on a weak-inversion tail, PMOS mirror, gain stage with clamps, restorer, two inverters | layout/disc.py, 14.5 x 15.8 um |
 | tdac | spice/tdac.spice | 15 PMOS unit sources (40 nA) and the 4 units of their bias diode in one common-centroid row, switch pairs steering groups of 8/4/2/1 to TA or TB | layout/tdac.py, 17.9 x 19.8 um |
 | channel | spice/channel.spice | the top cell: the five blocks and the nets between them | layout/channel.py, 55.0 x 34.6 um |
@@ -192,8 +192,12 @@ Besides the specification's rows, the channel's configuration holds the
 project's own: the Krummenacher tail's window and every device's saturation
 margin at both ends of temperature and supply (signoff/headroom.toml), time
 over threshold with fast devices hot, the baseline 1 us after a 20000 e-
-hit, the trimmed dispersion at the four ends of the ranges, and the return
-current against Ik - Ib_ref. Planted faults: a slip in the DAC's schematic
+hit, the trimmed dispersion at the four ends of the ranges, the return
+current against Ik - Ib_ref, time over threshold against leakage held to
+3 % at every corner and at fast devices hot, the undershoot within 1 us
+after a 10000 e- hit and a 1300 e- hit 50 ns after it at 0 and 10 nA
+(benches/twohit.sp), and the model's leakage shift against the
+transistors' in the same run. Planted faults: a slip in the DAC's schematic
 and one in its layout script (caught by LVS, signoff/tdac.toml), one in the
 bias block's schematic (LVS, signoff/bias.toml), and the Krummenacher tail
 line tied to the discriminator's at the top level (caught by the power row;
