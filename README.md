@@ -164,15 +164,17 @@ amplifier output and CG to BO; the stability bench opens each loop there.
 
 albpixelfront/model.py models the channel by its equations: the amplifier
 as an integrator with gain G and a first-order rise; the Krummenacher return
-Ir tanh(V/a), constant above the pair's linear range a and exponential
-inside it, behind a first-order lag; the threshold from VTHR, the baseline,
+Ir (1 - (k + 1)/(k + exp(V (k + 1)/a))), for a pair whose Ma carries k
+times Mb's current at rest (tanh(V/a) for k = 1), constant above the pair's
+linear range a and exponential inside it, behind a first-order lag; the threshold from VTHR, the baseline,
 the discriminator's offset and the trim step; the discriminator's fire and
 release delays against the input slope; ENC from parallel, series white and
 1/f densities at IN through the same response. Every parameter comes from
 block runs at the corner (benches/model_amp.sp, model_return.sp at 0 and
 10 nA, model_disc.sp), and the model bench compares the model's time over
 threshold at 10000 e- with the transistors' (benches/model_hit.sp): row
-model_tot. docs/krummenacher.md sets the feedback beside its 0.25 um origin.
+model_tot; it also runs the transistors' hit without leakage and compares
+the leakage shifts (row model_leak_shift). docs/krummenacher.md sets the feedback beside its 0.25 um origin.
 
 ## Verification
 
