@@ -1052,3 +1052,30 @@ capacitor removed from the netlist). Fix: OUT keeps its band, and VBNK
 comes in on Metal2 under it and joins the riser's own via stack; the
 cell's supply landing moved 0.4 um west, clear of the cell's new via stack
 (V1.b).
+
+## Noise after the margins' repairs
+
+The stretch row (130 e- at tt, extracted) stays missed, after three
+attempts, each run at tt on the extracted channel:
+
+1. The channel's wiring written out by hand (commit ac6331e): IN's wiring
+   between blocks went from 2.82 to 1.63 fF and csaout's from 6.69 to
+   4.86 fF, and ENC from 138.7 to 137.8 e- (`signoff sim ... hit noise
+   --corner tt`). 2 fF more on IN (edited) cost only 0.76 e-, so the wiring
+   cannot bring 130 e-.
+2. The keep-alive sink and M2 as the margins need them (commit 32c3239):
+   151.8 e- (`signoff run signoff/albpixelfront.toml` on the tree of commit
+   6f63501; 142.5 to 165.6 e- over the corners against the 180 e- limit).
+   On the old channel's netlist, edited: 152.8 e- with the 0.5 um sink and
+   xm2 at 0.3 um, 143.6 e- with the old 0.15 um sink, 145.0 e- with the old
+   xm2, against 138.0 e- unedited.
+3. M2 is the largest source (33 % of the output noise power at tt, its
+   channel noise in strong inversion; the sink 12 %, the leakage's shot
+   noise 12 %). Halving M2's transconductance at the same current (twice
+   its Vov) would take out about a sixth of the power, near 139 e-, but
+   doubles the KF swing that moves the baseline with leakage (R8 back over
+   3 % at slow_hot) and, with F one diode Vsg over IN, leaves M2 no
+   saturation margin at ss, 0 C, 1.08 V (its Vds is 0.19 V there).
+
+So the margins of R8 and R10 were bought with about 14 e- at tt; the row
+stays a missed stretch row.
