@@ -7,44 +7,62 @@ one or within its own resolution.
 
 Hand-made: this text and the table of changes. Generated: the tables of
 core-seconds, figures and trim samples, by albpixelfront/ci_speed.py of the
-commit that adds this record, from the run folders named below:
-`python3 -m albpixelfront.ci_speed ../wt-ci-old/build/old build/new2 --csv docs/records/ci-speed.csv --markdown FILE`,
-and for the CI run's core-seconds the same with build/signoff/albpixelfront
-for build/new2; the table of rows from the rows that the two `signoff sim`
-commands printed. Every figure of every run, old and new, is in
+commit that adds this record (`python3 -m albpixelfront.ci_speed OLD NEW
+--csv FILE --markdown FILE`), from the run folders named below; the table of
+rows from the rows that the `signoff sim` commands printed. Every figure of
+every run of the sign-off's benches, old and new, is in
 docs/records/ci-speed.csv.
 
 ## The runs
 
-Both on the circuit of commit 8a99921 (no file in spice/ or layout/ changed),
+All on the circuit of commit 8a99921 (no file in spice/ or layout/ changed),
 with build/gds from `make layout` (the old tree took a copy of the same GDS),
-on the 8-core machine of this session while other sessions' jobs used 2 to 6
+on the 8-core machine of this session, where other sessions' jobs used 2 to 6
 of its cores (load 5 to 7 during the old run, 5 to 12 during the new ones).
 
 | Run | Commit | Command | Wall |
 |---|---|---|---|
-| before | 6f1dc38 (worktree of main) | `signoff sim signoff/albpixelfront.toml hit noise tot dac power stab startup twohit trim model -j 3 --out build/old` | 21:51 to 22:27, 36 min on 3 cores |
-| after | 2551ca9 | `taskset -c 2,3 signoff sim signoff/albpixelfront.toml hit noise tot dac power stab startup twohit trim model -j 2 --out build/new2` | 23:07 to 23:30, 23 min on 2 cores |
-| CI on two cores | 2551ca9 | `taskset -c 0,1 make signoff` (every configuration, the channel's with its fault; beside the run above) | 1515 s, 25.3 min |
+| before | 6f1dc38 (a worktree of main) | `signoff sim signoff/albpixelfront.toml hit noise tot dac power stab startup twohit trim model -j 3 --out build/old` | 21:51 to 22:27, 36 min on 3 cores |
+| after, all but dac | 2551ca9 | `taskset -c 2,3 signoff sim signoff/albpixelfront.toml hit noise tot dac power stab startup twohit trim model -j 2 --out build/new2` | 23:07 to 23:30 on 2 cores |
+| after, dac | 15987e5 | `taskset -c 2,3 signoff sim signoff/albpixelfront.toml dac -j 2 --out build/new3_dac` | 00:11 to 00:23 on 2 cores, beside the old crossings run |
+| CI on two cores | 15987e5 | `taskset -c 0,1 make signoff` (every configuration, the channel's with its fault) | 00:24 to 00:56, 1920 s |
+| paired, crossings | 6f1dc38 and 2551ca9 | `signoff sim records/crossings.toml hit tot twohit stab startup dac --samples 0 --corner` (its 11 corners) `-j 2`, old and new at once | 23:38 to 00:27 (the new one done at 00:02) |
+| paired, dac model noise power | 6f1dc38 and 15987e5 | `taskset -c 4` (old) and `taskset -c 5` (new) `signoff sim signoff/albpixelfront.toml dac model noise power -j 1`, at once, both moved to cores 2 to 7 at 00:50 | 00:35 to 01:05 |
 
-The CI run ended with every small configuration SIGNOFF PASS and the channel's
-SIGNOFF OPEN on its pending rows alone (the double column's, not built yet),
-as on main; its channel figures equal those of the "after" run, figure for
-figure. `make test` adds the unit tests beside `make layout` (192 tests in 12 s
-on two cores; the layout 31 s), and `.ci/run` the virtual environment: about
-1 to 2 min on two cores. So `.ci/run` on two cores of this machine takes
-about 27 min, where the old one would take about 57 (its channel benches'
-6400 core-s and the rest's 400, over two). The issue's 81 min are 1.4 times
-that estimate: on a machine that much slower the new run takes about 37 min,
-and the six transients a corner that later work adds (about 300 core-s, 2.5
-min on two cores here) bring it to about 40.
+Between 2551ca9 and 15987e5 only benches/dac.sp changed, back to its old
+sweeps (see below), so the "after" figures and times are those of build/new2
+with the dac's from build/new3_dac (build/after links them).
+
+## Two cores
+
+`taskset -c 0,1 make signoff` on commit 15987e5 took 1920 s (32.0 min):
+every small configuration SIGNOFF PASS, the channel's SIGNOFF OPEN on its
+pending rows alone (the double column's, not built yet), as on main; its
+channel figures equal the "after" ones, figure for figure. Other sessions'
+jobs kept the machine's load at 8 to 11 during it, on its two cores too: stab,
+whose deck did not change, took 56 core-s there against 44 in the old run.
+The same command on commit 2551ca9 (the dac without gmin stepping), under a
+load of 5 to 12, took 1515 s (25.3 min), with stab at 32 core-s.
+
+`make test` adds the unit tests beside `make layout` (192 tests in 12 s on two
+cores; the layout 31 s), and `.ci/run` its virtual environment: about 1.5 min
+in all. Under the old run's load the new `.ci/run` comes to about 27 min on
+two cores of this machine (32 min over the 1.27 by which stab was slower,
+plus 1.5), where the old one would take about 58 (the old benches' 6413
+core-s and about 400 more of the small configurations and the fault, over
+two, plus 1.5). The issue's 81 min are 1.4 times that: on its machine the new
+`.ci/run` takes about 38 min, and the six transients a corner that later work
+adds (about 300 core-s, 2.5 min on two cores here) bring it to about 41.
+Under the 50-minute bar; at the 40-minute aim rather than under it.
 
 Core-seconds are read from the run folders: each run's last log write less
 the write of its first `*.log.cmd`, which signoff writes as the tool starts;
 each run is one core. They move with the machine's load: stab, whose deck did
-not change, and power, startup and noise, which share only the shorter
-settling check and calibration, took from 0.6 to 1.4 times their old time in
-the two new runs, so a bench's ratio is good to about a third.
+not change, took from 0.7 to 1.3 times its old time in the new runs; power,
+startup and noise, which share only the shorter settling check and
+calibration, from 0.7 to 2.4 times. So a bench's ratio from runs apart in time is
+good to about a third; the paired runs, old and new at the same time, are
+fairer (stab 1.02 there).
 
 ## The changes
 
@@ -59,37 +77,52 @@ the two new runs, so a bench's ratio is good to about a third.
 | benches/twohit.sp | `tran 2n` in the three runs whose figure is whether OUT fires (was 1n); the run of the baseline shifts keeps 1n | 5600 points, most on a flat baseline; OUT's peaks moved by at most 0.06 %. 2 ns moved the shifts by 1.4 e-, so that run keeps its step |
 | benches/model_disc.sp | `tran 0.5n 2400n` (was 0.2n) | 12000 points to 5060; delays moved by at most 0.5 % (1 ns moved one by 1.08 %, so not 1 ns) |
 | benches/model_hit.sp | `tran 0.5n 800n` (was 0.2n) | 4000 points to about 1600; time over threshold moved by 0.009 % |
-| benches/dac.sp | `option gminsteps=0` for the sweeps (after the operating point and calibration) | past each trip the idle state ends, Newton from it fails, and ngspice's fallback spent most of the bench in dynamic and true gmin stepping that failed before source stepping found the fired state; a slow run took a third to a half of its time. Which 40 uV step a steep trip lands in depends on the solver's path (the iteration limits moved trips by one step too), so trips move by at most one step (and the later codes' grids by the end trips' share), a DNL by about one step over the LSB (0.012 LSB). One sample (20) went the other way: source stepping failed 13 times, the transient operating point then took 140 s where gmin stepping took 56 |
 | albpixelfront/trim.py | HIT_STEP 1 ns (was 0.3), GAIN_STEP 0.5 ns (was 0.1) | as the threshold search; 2 ns moved the typical threshold by one check step (6 e-) for no gain, so not 2 ns |
-| albpixelfront/trim.py | the typical circuit's VTHR searched once a run, not once a sample (typical-KEY.json beside the samples, under a lock) | 18 transients a sample gave the same VTHR and threshold in all 30 old samples; KEY hashes all the search reads but the header's seed and title |
-| albpixelfront/trim.py, session.py | a hit whose OUT passes VDD/2 ends there (`stop when v(out) gt VDD/2`, deleted by its own number) | whether the hit fires is then known, and ngspice's run up to that point is the whole run's, so the decision is the same; the rest of a firing run (OUT's edges, the CSA's return) is not needed. 36 of sample 1's 75 transients ended early. Not done in threshold.spice: `delete all` would drop the deck's saves, and a breakpoint's number there depends on them |
-| Makefile | `pytest -n` the cores of the CPU affinity (was `-n auto`) | xdist's auto counts the physical cores where psutil is installed, which taskset does not change; `signoff run` with no `-j` already takes `os.sched_getaffinity` (its cli.py), so `taskset -c 0,1` runs each configuration two tools at a time |
+| albpixelfront/trim.py | the typical circuit's VTHR searched once a run, not once a sample (typical-KEY.json beside the samples' folders, under a lock) | 18 transients a sample gave the same VTHR and threshold in all 30 old samples; KEY hashes all that the search reads but the header's seed and title |
+| albpixelfront/trim.py, session.py | a hit whose OUT passes VDD/2 ends there (`stop when v(out) gt VDD/2`, deleted by its own number) | whether the hit fires is then known, and ngspice's run up to that point is the whole run's, so the decision is the same; the rest of a firing run (OUT's edges, the CSA's return) is not needed. 36 of sample 1's 75 transients ended early. Not in threshold.spice: `delete all` would drop the deck's saves, and a breakpoint's number there depends on them |
+| Makefile | `pytest -n` the cores of the CPU affinity (was `-n auto`) | xdist's auto counts the physical cores where psutil is installed, which taskset does not change; `signoff run` with no `-j` already takes `os.sched_getaffinity` (its cli.py), so under `taskset -c 0,1` each configuration runs two tools at a time |
 
-Tried and left: the dac sweeps as a 400 uV sweep then a 40 uV one over 0.8 mV
-about its crossing on the old grid (same trips to 8 digits, but slower: the
-time is in the points at the trip and each sweep's start, not in the number of
-points); iteration limits itl2 = 400 and 1000 (faster or slower by sample);
-startup's TMAX at 200 ns (the run stopped with "timestep too small" at
-fast_cold, so startup keeps its 100 ns); KLU (the issue: no gain, breaks .noise).
+Tried and left:
+- The dac's sweeps without gmin stepping (`option gminsteps=0`, commit 2551ca9):
+  past each trip the idle state ends and ngspice's fallback spends most of
+  the bench in gmin stepping that fails before source stepping finds the
+  fired state; without it the sign-off's dac runs took 937 core-s against
+  1255, with trips moved by at most one 40 uV step. But at the crossings
+  ss_0c_1v32 and sf_0c_1v20 source stepping failed at the sweeps' first
+  points, ngspice's transient operating point took up to twice as long, and at
+  ss_0c_1v32 it settled code 0 in the fired state, so that run gave no DNL;
+  with gminsteps=0 for the predicted sweeps alone the same two runs had
+  taken over 200 s each when they were stopped. The dac keeps its sweeps as they were (15987e5).
+- The dac's sweeps as a 400 uV sweep, then a 40 uV one over 0.8 mV about its
+  crossing on the old grid: the same trips to 8 digits, but slower, since the
+  time is in the points at the trip and each sweep's first point, not in the
+  number of points. Iteration limits itl2 = 400 and 1000: faster or slower
+  by sample, and trips moved by a step.
+- startup's TMAX at 200 ns: the run stopped with "timestep too small" at
+  fast_cold, so startup keeps its 100 ns.
+- KLU: no gain and it breaks .noise (the issue).
 
 ## Figures judged by their resolution
 
-All else is within 1 % of the old figure (or equal). tot.leak_shift_pct at
-fast_cold is a difference of 0.4 ns between two times over threshold of 181
-ns, 0.23 %: the old bench itself gave 0.2301, 0.2250 and 0.2221 % at print
-steps of 0.2, 0.1 and 0.5 ns, so its step alone moves it by 0.008 points; the
-new figure is 0.2226. twohit.shift_500n_e at slow_cold moved by 2.7 e- (1.1
-%): a level of the CSA output 500 ns after a 20000 e- hit against the
-baseline, each good to the solver's reltol (61 uV), together 6 e-. The dac's trips and
-DNL: see its row above. thr_out is OUT's peak in the charge check's last
-trial, which fires or not as the check ends a step (6.25 e-) either way:
-thr_found_e moved by that step at three corners, and thr_out with it; base_drift_mv, kf_drift_mv_per_us and err_end
-are differences of levels near 0.6 V of a few 1e-5 mV, under the solver's
-reltol (0.06 mV).
+The sign-off's benches: 1901 equal, 903 within 1 %, 33 within resolution. All else is within 1 % of the old
+figure or equal. tot.leak_shift_pct at fast_cold is a difference of 0.4 ns
+between two times over threshold of 181 ns, 0.23 %: the old bench itself gave
+0.2301, 0.2250 and 0.2221 % at print steps of 0.2, 0.1 and 0.5 ns, so its
+step alone moves it by 0.008 points; the new figure is 0.2226.
+twohit.shift_500n_e at slow_cold moved by 2.7 e- (1.1 %): a level of the CSA
+output 500 ns after a 20000 e- hit against the baseline, each good to the
+solver's reltol (61 uV), together 6 e-. thr_out is OUT's peak in the charge
+check's last trial, which fires or not as the check ends a step (6.25 e-)
+either way: thr_found_e moved by that step at three corners, and thr_out with
+it. base_drift_mv, kf_drift_mv_per_us and err_end are differences of levels
+near 0.6 V of a few 1e-5 mV, under the solver's reltol (0.06 mV). The dac's
+trips are those of the old runs; its range_e moves with the calibration's
+gain (0.03 %).
 
 ## The rows
 
-From the two runs' printed rows (worst value over corners and samples).
+The sign-off's rows from the before and after runs (worst value over corners
+and samples).
 
 | Row | Unit | Before | After | Change | Status after |
 |---|---|---|---|---|---|
@@ -121,12 +154,13 @@ From the two runs' printed rows (worst value over corners and samples).
 
 ## Core-seconds of each bench, before and after
 
-The before and after runs of the table above, `signoff sim`, each run on a core of its own.
+The before and after runs above, `signoff sim`, each run on a core of its
+own; the dac's after-run beside the paired crossings runs (load 8 to 11).
 
 | Bench | Runs | Before (core-s) | After (core-s) | Before / after |
 |---|---|---|---|---|
 | trim | 30 | 3953 | 1151 | 3.43 |
-| dac | 34 | 1255 | 937 | 1.34 |
+| dac | 34 | 1255 | 1395 | 0.90 |
 | tot | 6 | 307 | 136 | 2.25 |
 | model | 4 | 278 | 224 | 1.24 |
 | twohit | 4 | 263 | 111 | 2.37 |
@@ -135,27 +169,56 @@ The before and after runs of the table above, `signoff sim`, each run on a core 
 | stab | 4 | 44 | 41 | 1.08 |
 | noise | 4 | 30 | 21 | 1.41 |
 | power | 1 | 2 | 3 | 0.64 |
-| all | 95 | 6413 | 2746 | 2.34 |
+| all | 95 | 6413 | 3204 | 2.00 |
+
+## Core-seconds in the paired runs
+
+Old and new at once, so under the same load. The crossings (11 corners, the
+channel's configuration's hit, tot with its two supply and temperature points,
+twohit, stab and startup; the dac left out, since these runs had the dac
+without gmin stepping): 802 equal, 1126 within 1 %, 30 within resolution, every row as before.
+
+| Bench | Runs | Before (core-s) | After (core-s) | Before / after |
+|---|---|---|---|---|
+| tot | 33 | 2447 | 951 | 2.57 |
+| twohit | 11 | 1207 | 588 | 2.05 |
+| hit | 11 | 732 | 342 | 2.14 |
+| startup | 11 | 226 | 149 | 1.51 |
+| stab | 11 | 92 | 91 | 1.02 |
+| all | 77 | 4704 | 2121 | 2.22 |
+
+The dac, model, noise and power of the sign-off, old and new one run at a
+time each (on cores 4 and 5 until 00:50, then on cores 2 to 7, shared with
+other sessions' jobs under a load of about 10, so each run took about twice
+its time in the runs above): 1580 equal, 338 within 1 %, 9 within resolution.
+
+| Bench | Runs | Before (core-s) | After (core-s) | Before / after |
+|---|---|---|---|---|
+| dac | 34 | 2922 | 2805 | 1.04 |
+| model | 4 | 616 | 372 | 1.66 |
+| noise | 4 | 56 | 48 | 1.18 |
+| power | 1 | 21 | 20 | 1.06 |
+| all | 43 | 3614 | 3244 | 1.11 |
 
 ## Core-seconds of the CI run's channel benches
 
 `taskset -c 0,1 make signoff` above: the channel's configuration with the
-small ones beside it on the same two cores, so the first runs shared their
-cores with the small configurations' tools.
+small ones beside it on the same two cores, so its first runs shared their
+cores with the small configurations' tools. Its figures: 1901 equal, 903 within 1 %, 33 within resolution.
 
 | Bench | Runs | Before (core-s) | After (core-s) | Before / after |
 |---|---|---|---|---|
-| trim | 30 | 3953 | 1328 | 2.98 |
-| dac | 34 | 1255 | 905 | 1.39 |
-| tot | 6 | 307 | 135 | 2.28 |
-| model | 4 | 278 | 173 | 1.61 |
-| twohit | 4 | 263 | 124 | 2.12 |
-| hit | 4 | 235 | 135 | 1.74 |
-| startup | 4 | 46 | 54 | 0.85 |
-| stab | 4 | 44 | 32 | 1.38 |
-| noise | 4 | 30 | 43 | 0.70 |
-| power | 1 | 2 | 2 | 0.93 |
-| all | 95 | 6413 | 2932 | 2.19 |
+| trim | 30 | 3953 | 1326 | 2.98 |
+| dac | 34 | 1255 | 1460 | 0.86 |
+| tot | 6 | 307 | 172 | 1.79 |
+| model | 4 | 278 | 244 | 1.14 |
+| twohit | 4 | 263 | 130 | 2.02 |
+| hit | 4 | 235 | 194 | 1.21 |
+| startup | 4 | 46 | 78 | 0.59 |
+| stab | 4 | 44 | 56 | 0.79 |
+| noise | 4 | 30 | 74 | 0.41 |
+| power | 1 | 2 | 3 | 0.74 |
+| all | 95 | 6413 | 3737 | 1.72 |
 
 ## Figures
 
@@ -176,14 +239,14 @@ cores with the small configurations' tools.
 | dac | gain_uv_per_e | 34 | 0.0334 % | - | 1 % of the old figure | 34 within 1 % |
 | dac | cal_ok | 34 | 0 % | - | 1 % of the old figure | 34 equal |
 | dac | trip_coarse | 34 | 0 % | - | 1 % of the old figure | 34 equal |
-| dac | trip | 34 | 0.00705 % | 1.00 | DC sweep step, 40 uV | 13 equal, 21 within 1 % |
-| dac | lsb_mv | 34 | 0.08 % | 0.50 | two end trips a 40 uV step either way, over 15 | 30 equal, 4 within 1 % |
-| dac | range_mv | 34 | 0.08 % | 0.50 | two end trips a 40 uV step either way, halved | 30 equal, 4 within 1 % |
+| dac | trip | 34 | 0 % | 0.00 | DC sweep step, 40 uV | 34 equal |
+| dac | lsb_mv | 34 | 0 % | 0.00 | two end trips a 40 uV step either way, over 15 | 34 equal |
+| dac | range_mv | 34 | 0 % | 0.00 | two end trips a 40 uV step either way, halved | 34 equal |
 | dac | monotonic | 34 | 0 % | - | 1 % of the old figure | 34 equal |
-| dac | dnl_max_lsb | 34 | 12 % | 0.50 | two trips a 40 uV step either way, over the LSB | 13 equal, 4 within 1 %, 17 within resolution |
-| dac | range_e | 34 | 0.0572 % | 0.37 | two end trips a 40 uV step either way, halved, over the gain | 34 within 1 % |
-| dac | trips[k] | 544 | 0.00899 % | 0.89 | DC sweep step, 40 uV, on a grid placed by the end trips | 331 equal, 213 within 1 % |
-| dac | dnl[k] | 510 | 706 % | 0.52 | two trips a 40 uV step either way, over the LSB | 296 equal, 38 within 1 %, 176 within resolution |
+| dac | dnl_max_lsb | 34 | 0 % | 0.00 | two trips a 40 uV step either way, over the LSB | 34 equal |
+| dac | range_e | 34 | 0.0334 % | 0.26 | two end trips a 40 uV step either way, halved, over the gain | 34 within 1 % |
+| dac | trips[k] | 544 | 0 % | 0.00 | DC sweep step, 40 uV, on a grid placed by the end trips | 544 equal |
+| dac | dnl[k] | 510 | 0 % | 0.00 | two trips a 40 uV step either way, over the LSB | 510 equal |
 | hit | base_settled | 4 | 1.65e-05 % | - | 1 % of the old figure | 3 equal, 1 within 1 % |
 | hit | kf_a | 4 | 0 % | - | 1 % of the old figure | 4 equal |
 | hit | kf_b | 4 | 1.16e-05 % | - | 1 % of the old figure | 3 equal, 1 within 1 % |
