@@ -1079,3 +1079,13 @@ attempts, each run at tt on the extracted channel:
 
 So the margins of R8 and R10 were bought with about 14 e- at tt; the row
 stays a missed stretch row.
+
+**The calibration found a second operating point at ss, 0 C, 1.32 V.** In
+`make crossings` on the final circuit (docs/records/crossings.md, commit
+3cb2b77) the hit, tot and two-hit benches passed their opening check there
+(baseline settled, pair balanced), then the calibration run, whose operating
+point is computed again with VTHR 0.1 V over the baseline, started with the
+amplifier output at the supply (1.32 V) and OUT high, so no figure followed.
+Not mended in this issue: the crossing is listed in signoff/pending. The
+record of commit a61cb88, before this issue's Krummenacher changes and the
+threshold search by alter, met every row there.
