@@ -154,7 +154,7 @@ commands that made it, failures included:
 | tdac | spice/tdac.spice | 15 PMOS unit sources (40 nA) and the 4 units of their bias diode in one common-centroid row, switch pairs steering groups of 8/4/2/1 to TA or TB | layout/tdac.py, 17.9 x 19.8 um |
 | channel | spice/channel.spice | the top cell: the five blocks and the nets between them | layout/channel.py, 55.0 x 34.6 um |
 
-Sizes are those that `make layout` printed in the CI run of commit 0f5333e.
+Sizes are those that `make layout` printed in the CI run of commit e71a872.
 layout/drawing.py holds the drawing calls that the block scripts share, and
 layout/channel.py places the blocks and writes out each net's path between
 them, as the block scripts do, from the blocks' pin labels, with no router
