@@ -968,16 +968,19 @@ with a time constant near 100 ns, and handed the charge back after the hit
 as an undershoot. Unedited: TOT shift 2.7 % at tt and 7.2 % at slow_hot,
 undershoot 295 e- (10 nA) and 605 e- (0 nA) at tt, 283 and 862 e- at
 slow_hot. F's wiring removed (edited): 0.95 % at tt, undershoot 167 and
-243 e-; the diode at two 0.5 um fingers as well: 148 and 208 e-. Fix: the
-diode shrinks to 1 um in two fingers with F in the middle, the keep-alive
-sink to 0.5/10 um (9 to 13 nA at every corner), and F is drawn short.
+243 e-; the diode at two 0.5 um fingers as well: 148 and 208 e-. Fix: F is
+drawn short and the keep-alive sink goes to 0.5/10 um (9 to 13 nA at every
+corner); the diode went to 1 um first and back to 6 um, with F still
+short, for xm2's headroom (below).
 
 **The return loop rang.** With F's lag gone and the integrator frozen
 (edited: 50 pF on KF) the output still undershot 184 e- at tt: the pair's
 linear return (Cf over its transconductance, about 29 ns) against the
 follower, tail and amplifier lags (together 15 to 20 ns). Fix: Mb half of
-Ma on a 0.7-unit tail, so Ma takes about 55 % of an 18 nA tail at rest; the
-return stays near 11 nA and the linear return slows to about 40 ns. Mb at
+Ma on a 0.8-unit tail (0.7 first, which left the cell's own return row at
+4.8 nA at slow_cold against its 5 nA), so Ma takes about 55 % of a 21 nA
+tail at rest; the return stays near 12 nA and the linear return slows to
+about 40 ns. Mb at
 0.5 um damped more (fast_cold 77 and 92 e-) but slowed the return near the
 threshold, so a baseline shift moved TOT more (slow_hot 4 %); 1 um is the
 compromise.
