@@ -67,7 +67,7 @@ extracted netlist by hand to try a remedy before drawing it
 |---|---|---|---|---|---|
 | R8 | TOT against leakage moved with the extraction | 2.7 / 6.5 / 7.2 / 0.2 % (tt, slow_cold, slow_hot, fast_cold) on the extracted channel of 8a99921: F's 5.5 fF of wiring to nets other than IN and a 6 um diode carried only the keep-alive's 2 to 13 nA with no leakage, so F swung 42 mV during a hit at slow_hot; then the baseline's own shift with leakage (1.1 to 2.0 mV), from the integrator's gain of 22 to 37 | F drawn short (0.74 fF of wiring), the keep-alive sink at 0.5/10 um (9 to 13 nA at every corner), xm2 at 0.3/10 um (30 mV of KF for 10 nA), the follower dummies off fb; a cascode on the integrating pair was tried and has no headroom at 1.08 V, 70 C | rows tot_leakage_margin (at most 3 %, the four corners) and tot_leakage_margin_fast_hot (ff, 70 C, 1.08 and 1.32 V); the model bench's row model_leak_shift | Met: 1.50 / 2.62 / 2.90 / 0.86 %, and 0.91 and 0.48 % at ff, 70 C. The model's shift is 1.00 to 1.47 points off the transistors' (row model_leak_shift, pending with its cause not traced) |
 | R9 | Noise rose with the keep-alive sink and the wiring | ENC 122 e- (first cut, schematic), 127.6 (schematic), 138.7 e- (extracted, tt) | attempts, each with its figure at tt on the extracted channel: (1) the channel's wiring written out by hand, IN's between-block wiring 2.82 to 1.63 fF and csaout's 6.69 to 4.86 fF: 138.7 to 137.8 e- (commit ac6331e), and 2 fF more on IN costs only 0.76 e-; (2) the R8 and R10 repairs need the keep-alive at 9 to 13 nA and xm2 at twice its W/L: 151.8 e- (edited on the old netlist: 152.8, and 143.6 with the old 0.15 um sink, 145.0 with the old xm2); (3) xm2's noise is its channel noise in strong inversion, 24 % of the output noise power at tt before and 33 % now (the noise bench's post script, xch.x178 of the extracted channel), which a lower W/L would cut only at the price of R8's baseline shift and of xm2's headroom at ss, 0 C (docs/design-notes.md) | the noise bench's ten largest devices (post script); row enc_typ_stretch | Stretch missed: 151.8 e- at tt; enc met at every corner, 142.5 to 165.6 e- (slow_hot) against 180 |
-| R10 | Undershoot after a large hit | 90 ns after OUT falls on 10000 e- the output was 294 e- under its baseline at tt with 10 nA, 860 e- at slow_hot with none (probe of 8a99921) | F short and fast (R8), Mb half of Ma on a 0.8-unit tail so the pair's linear return slows to about 40 ns, the dummies' gates off fb; removing fb's wiring, the hold node's 0.34 fF into kg and the channel's OUT-to-VBNK 0.84 fF from the extracted netlist each took a further 20 to 45 % off (edited), which the drawing within its outline did not reach | benches/twohit.sp: the largest excursion under the run's own baseline within 1 us after OUT falls on 10000 e-, at 0 and 10 nA, and a 1300 e- hit 50 ns after OUT falls; rows undershoot_after_hit and refire_after_hit | Missed after three recorded attempts, in signoff/pending with the best figures: 329 and 375 e- at tt (10 and 0 nA; 295 and 605 before), 201 and 230 at slow_cold, 219 and 273 at slow_hot, 495 and 536 at fast_cold; the 1300 e- hit fires at the slow corners and not at tt and fast_cold |
+| R10 | Undershoot after a large hit | 90 ns after OUT falls on 10000 e- the output was 294 e- under its baseline at tt with 10 nA, 860 e- at slow_hot with none (probe of 8a99921) | F short and fast (R8), Mb half of Ma on a 0.8-unit tail so the pair's linear return slows to about 40 ns, the dummies' gates off fb; removing fb's wiring, the hold node's 0.34 fF into kg and the channel's OUT-to-VBNK 0.84 fF from the extracted netlist each took a further 20 to 45 % off (edited), which the drawing within its outline did not reach | benches/twohit.sp: the largest excursion under the run's own baseline within 1 us after OUT falls on 10000 e-, at 0 and 10 nA, and a 1300 e- hit 50 ns after OUT falls; rows undershoot_after_hit and refire_after_hit | Missed after three recorded attempts, in signoff/pending with the best figures: 329 and 375 e- at tt (10 and 0 nA; 295 and 605 before), 201 and 230 at slow_cold, 219 and 273 at slow_hot, 495 and 536 at fast_cold; the 1300 e- hit fires at the slow corners and not at tt and fast_cold. On the schematic it is 111 to 392 e- (`make schematic`, commit 5543743), so the return loop itself rings and the next attempt belongs in the circuit (the pair's transconductance against the follower and amplifier lags), not only in the drawing |
 | R11 | A general router wired the channel | layout/routing.py, an A* grid router | layout/channel.py writes out each net's path from the blocks' pin labels and stops on a touch or a missed pin; the router is gone | `signoff run signoff/channel.toml` (DRC, LVS); `make extract` prints each net's wiring before and after | Met: DRC clean, LVS match, 55.00 x 34.61 um, the IN shield kept; IN 6.69 to 5.50 fF and csaout 21.91 to 20.08 fF in all (commit ac6331e, docs/design-notes.md "Channel wiring"). The area row's third attempt was an analysis and not drawn, as signoff/pending now says |
 | R12 | CI too costly for two cores | 81 min and 160 core-minutes on two cores (8a99921) | transients at the print step their figures need, with a TMAX only where edges matter; the threshold search by alter without a reset a trial; trim's typical VTHR once a run and its firing runs ended at the fire; dac sweeps without gmin stepping (docs/records/ci-speed.md) | every figure of the old and new benches side by side on the same seeds on 8a99921's circuit (docs/records/ci-speed.md, albpixelfront/ci_speed.py); `.ci/run` on a clean clone under two cores and on all cores, README.md | Met: see README.md for the two-core time of the final tree; the channel's benches took 6413 core-seconds before and 2746 after on the old circuit, every figure within 1 % or its own resolution |
 | R13 | Records on older circuits | the mismatch, crossings, spread and hysteresis records named commits before the drawn channel; 283 e- rms untrimmed over the CI run's 30 seeds of 8a99921 against 265 e- over 100 samples of an older circuit | rerun on the final circuit | `make mc`, `make crossings`, `make spread`, `make hysteresis` | `make mc` (docs/records/mismatch.md, commit 49c817c): untrimmed 260.9 e- rms and trimmed 54.9 e- rms over 100 samples, no sample at the end of the trim's reach, worst DNL 0.264 LSB. The CI run's 30 seeds of the same circuit give 259.9 e- rms, so here 30 seeds and 100 agree within 0.4 %; a sigma from 30 samples is uncertain by about 13 %, and the old 283 against 265 e- (7 % apart, on two different circuits) sits inside that; the candidates named before (the bias block's two-finger devices sharing a draw) were not separated. `make crossings` (docs/records/crossings.md, commit 3cb2b77, the circuit of e71a872): every row met at ten of the eleven crossings, including the undershoot and refire rows' own figures there; at ss, 0 C, 1.32 V the hit, tot and two-hit benches gave no figure, since their calibration run started with the amplifier output at the supply (a second operating point that the opening check, at its own VTHR, did not meet), so 8 rows are unmeasured there and the crossing is in signoff/pending. `make spread` did not write its record: one of its 20 samples (sample 10, `signoff sim records/spread.toml spread --schematic --samples 20` on commit e71a872) found OUT crossing VDD/2 three times within 40 uV of its DC sweep, which the trip measurement refuses, so signoff kept no value of any group; the one-crossing rule was not relaxed, and the record of commit bea93a6 stays, naming that commit. `make hysteresis` (docs/records/hysteresis.md, commit a6e3879, the circuit of e71a872): with 151 e- rms of seeded noise at IN, no hit of 2000 or 10000 e- fired twice and none was missed. |
