@@ -259,13 +259,19 @@ def figure_table(rows):
     return lines
 
 
-def time_table(times):
+def bench_totals(times):
+    """{bench: [runs, old core-s, new core-s]} from (bench, run, old, new) timings."""
     benches = {}
     for bench, _, old, new in times:
         total = benches.setdefault(bench, [0, 0.0, 0.0])
         total[0] += 1
         total[1] += old
         total[2] += new
+    return benches
+
+
+def time_table(times):
+    benches = bench_totals(times)
     lines = ["| Bench | Runs | Before (core-s) | After (core-s) | Before / after |", "|---|---|---|---|---|"]
     for bench, (count, old, new) in sorted(benches.items(), key=lambda item: -item[1][1]):
         lines.append(f"| {bench} | {count} | {old:.0f} | {new:.0f} | {old / new:.2f} |")
@@ -332,12 +338,7 @@ def main(argv=None):
         if row["verdict"] in ("OUTSIDE", "only old", "only new"):
             print(f"  {row['verdict']}: {row['bench']}/{row['point']} {row['figure']} "
                   f"{row['old']:.6g} -> {row['new']:.6g}")
-    benches = {}
-    for bench, _, old, new in times:
-        total = benches.setdefault(bench, [0, 0.0, 0.0])
-        total[0] += 1
-        total[1] += old
-        total[2] += new
+    benches = bench_totals(times)
     for bench, (count, old, new) in benches.items():
         print(f"{bench:8s} {count:3d} runs {old:8.0f} s -> {new:8.0f} s ({old / new:.2f}x)")
     return 0 if "OUTSIDE" not in counts else 2

@@ -15,6 +15,8 @@ xload out 0 cap_cmim w=1.83u l=1.83u
 alterparam ramp0 = 0
 reset
 save v(xch.csaout) v(xch.xkrum.kf) v(vdd)
+* TMAX 50 ns: at 100 ns the run stopped at fast_cold with 'timestep too
+* small' on IREF at 21.6 us (docs/design-notes.md)
 tran 20n 400u 0 50n uic
 let err_csa = abs(v(xch.csaout) - op1.base_op)
 let err_kf = abs(v(xch.xkrum.kf) - tran1.kf_b)

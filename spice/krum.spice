@@ -58,6 +58,6 @@ xrf kf kg VSS rhigh w=0.5u l=16.1u b=5 $ 300 kohm: six 16.1 um stripes, 100 um a
 xckg kg VDD cap_cmim w=14.73u l=6.79u $ 150 fF: 3.5 MHz, keeps the integrator's noise off the compensation gate; 100 um2 as 10 x 10 um
 * compensation device and the diode into IN
 xm2 f kg VDD VDD sg13_lv_pmos w=0.3u l=10u $ W/L 0.03 at 20 to 35 nA, strong inversion: KF moves 30 mV for 10 nA of leakage, and the integrator's gain of about 30 turns that into the baseline's shift; the largest noise source at the CSA output
-xpc IN IN f VDD sg13_lv_pmos w=6u l=1u $ diode from F into IN, F at IN plus 0.25 to 0.35 V; two 3 um fingers share F: at 1 um, F sat high enough to leave xm2 7.5 mV short of its saturation bar at ss, 0 C, 1.08 V (headroom bench)
+xpc IN IN f VDD sg13_lv_pmos w=6u l=1u $ diode from F into IN, F at IN plus 0.24 to 0.39 V at 10 nA (headroom bench); two 3 um fingers share F: at 1 um, F sat high enough to leave xm2 7.5 mV short of its saturation bar at ss, 0 C, 1.08 V (headroom bench)
 xpb IN VBNK VSS VSS sg13_lv_nmos w=0.5u l=10u $ 9 to 13 nA out of IN over the corners: keeps the diode's 1/gm, and so F's lag, short with no sensor leakage
 .ends krum
