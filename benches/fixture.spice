@@ -29,7 +29,10 @@ fnoise 0 in vnoise {sqrt(2*1.602177e-19*ileak*1k/(4*1.380649e-23*300.15))}
 
 * charge injection
 * A falling step through the injection capacitor puts electrons on IN; a
-* second step of qv2 at tinj2 follows it in the two-hit bench.
-vinj src 0 dc {qv+qv2} ac 1 pwl(0 {qv+qv2} {tinj} {qv+qv2} {tinj+1n} {qv2} {tinj2} {qv2} {tinj2+1n} 0)
+* second step of qv2 at tinj2 follows it in the two-hit bench. vinj_ac is
+* its AC magnitude, the input of the noise and gain runs; a bench whose own
+* probes must be the only AC excitation sets it to 0.
+.param vinj_ac=1
+vinj src 0 dc {qv+qv2} ac {vinj_ac} pwl(0 {qv+qv2} {tinj} {qv+qv2} {tinj+1n} {qv2} {tinj2} {qv2} {tinj2+1n} 0)
 rinj src inj 50
 xcinj inj in cap_cmim w=1.789u l=1.789u

@@ -33,6 +33,11 @@ vp_krm kin csaout dc 0 ac {va_krm}
 ip_krm 0 kin dc 0 ac {ia_krm}
 
 .control
+* the probes alone excite the channel: with the injection source's AC
+* magnitude live, each ratio would also hold the channel's response to it
+alterparam vinj_ac = 0
+reset
+
 * operating point
 op
 let base_op = v(csaout)
