@@ -41,11 +41,12 @@ result. The circuit is spice/krum.spice; its block diagram is in the README.
 | time over threshold at 10000 e-, 0 to 10 nA of leakage | moves by at most 2.90 % (slow_hot), and by 0.91 % at fast devices, 70 C | rows tot_leakage and tot_leakage_margin, sign-off run on the tree of commit 6f63501, the drawn channel |
 | baseline 1 us after a 20000 e- hit | at most 55.3 e- (slow_cold) | row baseline_after_hit, same run |
 | undershoot within 1 us after a 10000 e- hit, 10 and 0 nA | 201 to 536 e- (fast_cold worst), against 100 e- | row undershoot_after_hit, same run; pending (docs/review.md, R10) |
-| time over threshold at 10000 e- over 30 mismatch samples | 11.0 % rms on the circuit before this page's last changes | docs/records/totspread.md (not rerun) |
+| time over threshold at 10000 e- over mismatch samples | not measured on this circuit | none: docs/records/totspread.md is of the circuit of commit 4201865 |
 | trim range about mid-scale, least over the corners | 1245 e- (fast_cold) | row dac_range, same run |
 | trim step at the discriminator input | 3.5 to 4.5 mV per code | same file |
 
-The return current's spread over mismatch (docs/records/totspread.md, an
-older circuit) comes from a single tail device and a pair in weak inversion; it moves the time over
-threshold of each pixel, not its threshold, and a per-pixel calibration of
-time over threshold against charge takes it out.
+The return current, Ik less Mb's standing current, comes from a single
+tail device and a pair in weak inversion, so it spreads from pixel to pixel;
+that spread in time over threshold is not measured on this circuit. It moves
+the time over threshold of each pixel, not its threshold, and a per-pixel
+calibration of time over threshold against charge takes it out.
