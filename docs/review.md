@@ -30,7 +30,7 @@ a run of this project. Status is as of the runs named in each row.
 | R5 | CI too slow | 31 minutes on 8 cores, trim samples 265 to 408 s | trim: hits of 90 ns from the operating point, sources driven by alter, trip points only about the code picked; dac bench: codes set by alter, one sweep about each predicted trip (docs/design-notes.md) | the same seeds at tt with commit 386440e's (or 4bc86ee's) bench and command and with this one's, one after the other, CPU seconds (user and system) | The halving of a trim and a dac sample is met; `.ci/run`'s time sits at the 20-minute mark (below). The trim search: 78.8 and 84.1 s against 18.4 and 21.6 s (seeds 1 and 2, quiet machine, the search as of commit 8b9a67c), 103 to 135 s against 24 to 36 s (seeds 1 to 3, loaded machine, final search). A whole trim sample now also measures its trimmed threshold at the four ends of temperature and supply: 106.1 s against 69.2 s (seed 1, commit 4bc86ee against this one, loaded machine). One dac sample: 28 to 33 s against 7 to 16 s (seeds 1 to 4, quiet machine), 33.6 s against 14.3 s (seed 1, 4bc86ee against this one). `.ci/run` with the drawn core: 17 min 37 s wall and 117 core-minutes on 8 idle cores (CI run of commit 3f9b99a), under 20 minutes, but 20 min 34 s and 137 core-minutes for the same work on commit 1aafee2, so on this machine it sits at the 20-minute mark rather than safely under it; README.md has the breakdown. A trim sample now takes about 2 minutes of one core here (122 s on commit a61cb88, 132 s on commit 4e5eddb, side by side), so the 69.2 s above was not reproduced on this machine. On the drawn channel (commit 37a84f1) `.ci/run` takes 26.0 min and 185 core-minutes, over the 20-minute aim: the channel's configuration is bound by its 11,000 core-seconds (30 trim samples of 190 s, 34 dac runs of 65 s, the model bench's 500 s), and the flat extraction made each trim sample about a third slower; KLU instead of the default solver gave no gain (two trim and dac samples, 471 s against 481 s of CPU). Open, in signoff/pending (ci_time); the runs of commits 0f5333e and 38614d0 took 24.2 and 22.9 min, 171 and 164 core-minutes |
 | R6 | Saturation margins at the slow corners | xkrum.xtail 2 mV, xcsa.xm4 20 mV, xdisc.xm2a 6 mV past the bar | booster source twice as wide; Krummenacher tail units in weak inversion and followers resized; discriminator redrawn for headroom | row saturation_margin (signoff/headroom.toml); docs/headroom.md; docs/records/crossings.md | Met. Least margin 32.6 mV (xcsa.xm4 at ss, 0 C, 1.08 V) over the four corners at both ends of temperature and supply (docs/records/corners.md, commit bea93a6) and over the crossings (docs/records/crossings.md) |
 | R7 | No hysteresis | noise on the trailing edge could fire the discriminator twice | none needed if no hit fires twice | `make hysteresis`: 20 hits each of 2000 and 10000 e- at tt with seeded noise at IN sized from .noise, OUT pulses counted per hit (docs/records/hysteresis.md) | Met. `make hysteresis` (docs/records/hysteresis.md, commit bea93a6): 20 hits each of 2000 and 10000 e- at tt with seeded noise of 140 e- rms at IN sized from the noise bench (128 e- rms measured in the quiet stretch): at most one OUT pulse per hit, no hit fired twice and none was missed. A run of the same bench on commit 0955e13's channel with three times the noise made 2 of 3 hits of 2000 e- fire twice, which shows that the count works |
-| X | Crossed corners | corners between the locked ones: ss 0 C 1.32 V; ff 70 C 1.08 and 1.32 V; sf and fs at 0, 27 and 70 C; transistors against passives | mended at the cause where a case failed: the integrating pair at W/L 1, 200 Newton iterations a point in the dac bench, a repeated trial in the threshold search | `make crossings` (docs/records/crossings.md); the failures that it found, with their causes, in docs/design-notes.md | Met (docs/records/crossings.md, commit a61cb88): every row of the benches run there is met at all eleven crossings, with the headroom bench at both ends of temperature and supply at each: t_fire at most 19.5 ns, tot_leakage at most 8.3 %, baseline_after_hit at most 52.7 e-, dac_dnl at most 0.17 LSB and dac_range at least 1285 e-, phase margins at least 63 deg, start-up at most 166 us, krum_window at least 0.19 V, saturation_margin at least 32.6 mV. The two cases the first record (commit 5185749) left open were mended: xib at fs, 70 C, 1.08 V is now 52.8 mV past its bar, after the integrating pair went from 8u/2u to 2u/2u; the dac bench at ss, 0 C, 1.32 V converges with 200 Newton iterations a sweep point; and the threshold search at that crossing repeats a trial 2 uV higher where ngspice found no operating point (docs/design-notes.md, Crossings) |
+| X | Crossed corners | corners between the locked ones: ss 0 C 1.32 V; ff 70 C 1.08 and 1.32 V; sf and fs at 0, 27 and 70 C; transistors against passives | mended at the cause where a case failed: the integrating pair at W/L 1, 200 Newton iterations a point in the dac bench, a repeated trial in the threshold search | `make crossings` (docs/records/crossings.md); the failures that it found, with their causes, in docs/design-notes.md | Met (docs/records/crossings.md, commit a61cb88): every row of the benches run there is met at all eleven crossings, with the headroom bench at both ends of temperature and supply at each: t_fire at most 19.5 ns, tot_leakage at most 8.3 %, baseline_after_hit at most 52.7 e-, dac_dnl at most 0.17 LSB and dac_range at least 1285 e-, start-up at most 166 us, krum_window at least 0.19 V, saturation_margin at least 32.6 mV. The two cases the first record (commit 5185749) left open were mended: xib at fs, 70 C, 1.08 V is now 52.8 mV past its bar, after the integrating pair went from 8u/2u to 2u/2u; the dac bench at ss, 0 C, 1.32 V converges with 200 Newton iterations a sweep point; and the threshold search at that crossing repeats a trial 2 uV higher where ngspice found no operating point (docs/design-notes.md, Crossings) |
 | X2 | A record that drops unmeasured rows | the first crossings record of commit bea93a6 said "Rows missed: 0" while hit, tot and twohit had no figure at any crossing, because signoff sim keeps none of a row's figures when one run fails and the record was built from the figures alone | albpixelfront/records.py reads signoff sim's "not measured" lines and lists each such row with its reason, counted as missed | tests/test_reports.py (test_record_lists_a_row_without_figures_as_missed); the crossings record of commit a61cb88, rerun after the fix | Met: the rerun lists every row at every crossing, none unmeasured |
 
 ## Review of the repaired channel
@@ -47,7 +47,7 @@ hit at each corner (benches/model_hit.sp writes the amplifier output and OUT).
 | M3 | The return current is Ik - Ib_ref, not Ik/2 | at balance Mb carried 16.1 nA and Ma 9.8 nA of a 25.9 nA tail at tt (a probe of the return block run on the extracted blocks, commit 6365197): Mb's drain at VDD against Ma's at F, with channel-length modulation at L = 1 um | kept: 208 ns at 10000 e- suits the counter, and the row holds the return to Ik - Ib_ref | row dr1_return_current (0.85 to 1.15) | Met: 0.94 to 0.96 |
 | M4 | The baseline undershoots after a large hit | tt: the amplifier output 9.4 mV (about 470 e-) under its baseline 70 ns after OUT falls on a 10000 e- hit, 11.3 mV at fast_cold, on the first drawn channel (model bench, commit 28f8c03); within 0.3 mV by 800 ns | none in this issue: a hit under about 1500 e- within some 300 ns of a large hit's end fires late or not at all, which sets the counter's dead time; the specification states no count rate | the model bench prints undershoot_e at each corner; row baseline_after_hit holds 1 us after a 20000 e- hit | Open, reported: 251 to 348 e- on the compact channel (slow_cold to fast_cold, CI run of 37a84f1) |
 | M5 | Analog power at fast_cold | 20.4 uW on the extracted channel at fast_cold (power bench at the four corners on the first drawn channel, tree of commit 22fa986) | none: the specification's power row is at typical, 1.2 V and 27 C, where it is 17.2 uW | the power bench at the four corners (`signoff sim ... power`) | Reported |
-| M6 | Time over threshold moves from pixel to pixel | 11.0 % rms at 10000 e- over 30 seeds at tt, from one tail unit and a weak-inversion return pair | none: a per-pixel calibration of time over threshold takes it out | `make totspread` (docs/records/totspread.md) | Reported |
+| M6 | Time over threshold moves from pixel to pixel | 11.0 % rms at 10000 e- over 30 seeds at tt, from one tail unit and a weak-inversion return pair | none: a per-pixel calibration of time over threshold takes it out | `make totspread` (docs/records/totspread.md) | Withdrawn (R15) |
 | M7 | The channel does not fit half a pixel | 55.00 x 34.61 um against 55 x 27.5 um | three attempts (docs/design-notes.md, "Channel area") | signoff/pending, channel_area | Out of reach: the blocks drawn apart take 1822 um2 of 1512.5 |
 | M8 | The model's leakage shift | the model moves time over threshold by 2.4 % between 0 and 10 nA at slow_hot, the transistors by 6.3 % | none yet: the model carries leakage through the return and the baseline only | README's table, row tot_leakage | Open, reported |
 
@@ -71,3 +71,5 @@ extracted netlist by hand to try a remedy before drawing it
 | R11 | A general router wired the channel | layout/routing.py, an A* grid router | layout/channel.py writes out each net's path from the blocks' pin labels and stops on a touch or a missed pin; the router is gone | `signoff run signoff/channel.toml` (DRC, LVS); `make extract` prints each net's wiring before and after | Met: DRC clean, LVS match, 55.00 x 34.61 um, the IN shield kept; IN 6.69 to 5.50 fF and csaout 21.91 to 20.08 fF in all (commit ac6331e, docs/design-notes.md "Channel wiring"). The area row's third attempt was an analysis and not drawn, as signoff/pending now says |
 | R12 | CI too costly for two cores | 81 min and 160 core-minutes on two cores (8a99921) | transients at the print step their figures need, with a TMAX only where edges matter; the threshold search by alter without a reset a trial; trim's typical VTHR once a run and its firing runs ended at the fire; dac sweeps without gmin stepping (docs/records/ci-speed.md) | every figure of the old and new benches side by side on the same seeds on 8a99921's circuit (docs/records/ci-speed.md, albpixelfront/ci_speed.py); `.ci/run` on a clean clone under two cores and on all cores, README.md | Met: see README.md for the two-core time of the final tree; the channel's benches took 6413 core-seconds before and 2746 after on the old circuit, every figure within 1 % or its own resolution |
 | R13 | Records on older circuits | the mismatch, crossings, spread and hysteresis records named commits before the drawn channel; 283 e- rms untrimmed over the CI run's 30 seeds of 8a99921 against 265 e- over 100 samples of an older circuit | rerun on the final circuit | `make mc`, `make crossings`, `make spread`, `make hysteresis` | `make mc` (docs/records/mismatch.md, commit 49c817c): untrimmed 260.9 e- rms and trimmed 54.9 e- rms over 100 samples, no sample at the end of the trim's reach, worst DNL 0.264 LSB. The CI run's 30 seeds of the same circuit give 259.9 e- rms, so here 30 seeds and 100 agree within 0.4 %; a sigma from 30 samples is uncertain by about 13 %, and the old 283 against 265 e- (7 % apart, on two different circuits) sits inside that; the candidates named before (the bias block's two-finger devices sharing a draw) were not separated. `make crossings` (docs/records/crossings.md, commit 3cb2b77, the circuit of e71a872): every row met at ten of the eleven crossings, including the undershoot and refire rows' own figures there; at ss, 0 C, 1.32 V the hit, tot and two-hit benches gave no figure, since their calibration run started with the amplifier output at the supply (a second operating point that the opening check, at its own VTHR, did not meet), so 8 rows are unmeasured there and the crossing is in signoff/pending. `make spread` did not write its record: one of its 20 samples (sample 10, `signoff sim records/spread.toml spread --schematic --samples 20` on commit e71a872) found OUT crossing VDD/2 three times within 40 uV of its DC sweep, which the trip measurement refuses, so signoff kept no value of any group; the one-crossing rule was not relaxed, and the record of commit bea93a6 stays, naming that commit. `make hysteresis` (docs/records/hysteresis.md, commit a6e3879, the circuit of e71a872): with 151 e- rms of seeded noise at IN, no hit of 2000 or 10000 e- fired twice and none was missed. |
+| R14 | Stability bench excited through the injection source | krum_stability 102.3 deg at tt, not the loop's | benches/stab.sp sets vinj_ac 0 | stab, four corners and crossings, commit 4d83a50 | Met: krum least, 58.7 deg (fast_cold), 56.7 (ff, 70 C, 1.32 V) |
+| R15 | Time-over-threshold spread from an older circuit | M6's 11.0 % rms is of commit 4201865, before Mb was half of Ma | withdrawn from docs/krummenacher.md | none | Not measured on this circuit |
