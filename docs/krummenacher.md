@@ -42,8 +42,8 @@ result. The circuit is spice/krum.spice; its block diagram is in the README.
 | baseline 1 us after a 20000 e- hit | at most 55.3 e- (slow_cold) | row baseline_after_hit, same run |
 | undershoot within 1 us after a 10000 e- hit, 10 and 0 nA | 201 to 536 e- (fast_cold worst), against 100 e- | row undershoot_after_hit, same run; pending (docs/review.md, R10) |
 | time over threshold at 10000 e- over mismatch samples | not measured on this circuit | none: docs/records/totspread.md is of the circuit of commit 4201865 |
-| trim range about mid-scale, least over the corners | 1245 e- (fast_cold) | row dac_range, same run |
-| trim step at the discriminator input | 3.5 to 4.5 mV per code | same file |
+| trim range about mid-scale, least over the corners | 1245 e- (fast_cold) | row dac_range, sign-off run on the tree of commit 6f63501 |
+| trim step at the discriminator input | 3.5 to 4.5 mV per code | albpixelfront/model_parameters.json |
 
 The return current, Ik less Mb's standing current, comes from a single
 tail device and a pair in weak inversion, so it spreads from pixel to pixel;
