@@ -43,7 +43,9 @@ op
 let base_op = v(csaout)
 let pair_mv = abs(v(xkrum.fa) - v(xkrum.fb))*1e3
 let op_ok = pair_mv lt 20
-print base_op pair_mv op_ok
+* print no margin unless the injection source is silent
+let probes_only = @vinj[acmag] eq 0
+print base_op pair_mv op_ok probes_only
 
 * charge amplifier loop, opened at the feedback capacitor
 alterparam va_csa = 1
@@ -63,7 +65,7 @@ meas ac csa_ph find t_ph at=csa_f0
 let csa_pm_deg = 180 + csa_ph - 360*floor((csa_ph + 180)/360)
 let csa_f0_mhz = csa_f0/1e6
 print csa_f0_mhz
-if op1.op_ok
+if op1.op_ok & op1.probes_only
   print csa_pm_deg
 end
 
@@ -86,7 +88,7 @@ meas ac boost_ph find t_ph at=boost_f0
 let boost_pm_deg = 180 + boost_ph - 360*floor((boost_ph + 180)/360)
 let boost_f0_mhz = boost_f0/1e6
 print boost_f0_mhz
-if op1.op_ok
+if op1.op_ok & op1.probes_only
   print boost_pm_deg
 end
 
@@ -109,7 +111,7 @@ meas ac krum_ph find t_ph at=krum_f0
 let krum_pm_deg = 180 + krum_ph - 360*floor((krum_ph + 180)/360)
 let krum_f0_khz = krum_f0/1e3
 print krum_f0_khz
-if op1.op_ok
+if op1.op_ok & op1.probes_only
   print krum_pm_deg
 end
 .endc

@@ -210,15 +210,17 @@ project's own: the Krummenacher tail's window and every device's saturation
 margin at both ends of temperature and supply (signoff/headroom.toml), time
 over threshold with fast devices hot, the baseline 1 us after a 20000 e-
 hit, the trimmed dispersion at the four ends of the ranges, the return
-current against Ik - Ib_ref, time over threshold against leakage held to
-3 % at every corner and at fast devices hot, the undershoot within 1 us
-after a 10000 e- hit and a 1300 e- hit 50 ns after it at 0 and 10 nA
-(benches/twohit.sp), and the model's leakage shift against the
-transistors' in the same run. Planted faults: a slip in the DAC's schematic
-and one in its layout script (caught by LVS, signoff/tdac.toml), one in the
-bias block's schematic (LVS, signoff/bias.toml), and the Krummenacher tail
-line tied to the discriminator's at the top level (caught by the power row;
-it also moves the model's fit).
+current against Ik - Ib_ref, time over threshold against leakage held to 3 %
+at every corner and at fast devices hot, the undershoot within 1 us after a
+10000 e- hit and a 1300 e- hit 50 ns after it at 0 and 10 nA
+(benches/twohit.sp), the model's leakage shift against the transistors' in
+the same run, and the three loops' phase margins with no leakage, the
+Krummenacher loop's also at fast devices hot. Planted faults: a slip in the
+DAC's schematic and one in its layout script (caught by LVS,
+signoff/tdac.toml), one in the bias block's schematic (LVS,
+signoff/bias.toml), and the Krummenacher tail line tied to the
+discriminator's at the top level (caught by the power row; it also moves the
+model's fit).
 
 The design-review findings and the tests that answer them are in
 docs/review.md, design failures and their fixes in docs/design-notes.md, and

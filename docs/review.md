@@ -71,5 +71,5 @@ extracted netlist by hand to try a remedy before drawing it
 | R11 | A general router wired the channel | layout/routing.py, an A* grid router | layout/channel.py writes out each net's path from the blocks' pin labels and stops on a touch or a missed pin; the router is gone | `signoff run signoff/channel.toml` (DRC, LVS); `make extract` prints each net's wiring before and after | Met: DRC clean, LVS match, 55.00 x 34.61 um, the IN shield kept; IN 6.69 to 5.50 fF and csaout 21.91 to 20.08 fF in all (commit ac6331e, docs/design-notes.md "Channel wiring"). The area row's third attempt was an analysis and not drawn, as signoff/pending now says |
 | R12 | CI too costly for two cores | 81 min and 160 core-minutes on two cores (8a99921) | transients at the print step their figures need, with a TMAX only where edges matter; the threshold search by alter without a reset a trial; trim's typical VTHR once a run and its firing runs ended at the fire; dac sweeps without gmin stepping (docs/records/ci-speed.md) | every figure of the old and new benches side by side on the same seeds on 8a99921's circuit (docs/records/ci-speed.md, albpixelfront/ci_speed.py); `.ci/run` on a clean clone under two cores and on all cores, README.md | Met: see README.md for the two-core time of the final tree; the channel's benches took 6413 core-seconds before and 2746 after on the old circuit, every figure within 1 % or its own resolution |
 | R13 | Records on older circuits | the mismatch, crossings, spread and hysteresis records named commits before the drawn channel; 283 e- rms untrimmed over the CI run's 30 seeds of 8a99921 against 265 e- over 100 samples of an older circuit | rerun on the final circuit | `make mc`, `make crossings`, `make spread`, `make hysteresis` | `make mc` (docs/records/mismatch.md, commit 49c817c): untrimmed 260.9 e- rms and trimmed 54.9 e- rms over 100 samples, no sample at the end of the trim's reach, worst DNL 0.264 LSB. The CI run's 30 seeds of the same circuit give 259.9 e- rms, so here 30 seeds and 100 agree within 0.4 %; a sigma from 30 samples is uncertain by about 13 %, and the old 283 against 265 e- (7 % apart, on two different circuits) sits inside that; the candidates named before (the bias block's two-finger devices sharing a draw) were not separated. `make crossings` (docs/records/crossings.md, commit 3cb2b77, the circuit of e71a872): every row met at ten of the eleven crossings, including the undershoot and refire rows' own figures there; at ss, 0 C, 1.32 V the hit, tot and two-hit benches gave no figure, since their calibration run started with the amplifier output at the supply (a second operating point that the opening check, at its own VTHR, did not meet), so 8 rows are unmeasured there and the crossing is in signoff/pending. `make spread` did not write its record: one of its 20 samples (sample 10, `signoff sim records/spread.toml spread --schematic --samples 20` on commit e71a872) found OUT crossing VDD/2 three times within 40 uV of its DC sweep, which the trip measurement refuses, so signoff kept no value of any group; the one-crossing rule was not relaxed, and the record of commit bea93a6 stays, naming that commit. `make hysteresis` (docs/records/hysteresis.md, commit a6e3879, the circuit of e71a872): with 151 e- rms of seeded noise at IN, no hit of 2000 or 10000 e- fired twice and none was missed. |
-| R14 | Stability bench excited through the injection source | krum_stability 102.3 deg at tt, not the loop's | benches/stab.sp sets vinj_ac 0 | stab, four corners and crossings, commit 4d83a50 | Met: krum least, 58.7 deg (fast_cold), 56.7 (ff, 70 C, 1.32 V) |
+| R14 | Stability bench excited through the injection source | krum_stability 102.3 deg at tt | benches/stab.sp sets vinj_ac 0 | stab, corners and crossings, 0 and 10 nA, commit 9317690 | Met: least krum, 53.9 deg (ff, 70 C, 1.32 V, no leakage) |
 | R15 | Time-over-threshold spread from an older circuit | M6's 11.0 % rms is of commit 4201865, before Mb was half of Ma | withdrawn from docs/krummenacher.md | none | Not measured on this circuit |
