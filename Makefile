@@ -8,9 +8,9 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*.py)))
-DRAWN := $(filter-out picture drawing channel,$(DRAWN))
+DRAWN := $(filter-out picture drawing channel spacing,$(DRAWN))
 
-.PHONY: typ test unit signoff layout extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters totspread schematic datasheet clean
+.PHONY: typ test unit signoff layout spacing extract pictures corners crossings mc mismatch spread hysteresis headroom model-parameters totspread schematic datasheet clean
 
 # whole channel at typical
 typ:
@@ -19,6 +19,7 @@ typ:
 # what CI runs: the unit tests beside the layout, then the sign-off
 test:
 	$(MAKE) -j2 unit layout
+	$(MAKE) spacing
 	$(MAKE) signoff
 
 # the drawn blocks, then the channel from them: build/gds/CELL.gds
@@ -28,6 +29,12 @@ layout:
 	  echo "layout $$cell"; \
 	  $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; \
 	done
+
+# the kit's wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f) on every drawn
+# cell and the channel, which the kit's deck that signoff's drc check runs
+# does not see between two wide lines (layout/spacing.py)
+spacing:
+	$(KLAYOUT) -zz -rd cells="$(DRAWN) channel" -r layout/spacing.py
 
 # extraction of the drawn blocks and the channel, the wiring between blocks,
 # then hit and noise at tt on the extracted channel

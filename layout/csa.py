@@ -20,8 +20,12 @@ RES_GAP = 0.5                  # between the two resistors' implants
 RES_W = 5.66                   # rhigh cell, 8 stripes
 WIDTH = round(2 * MARGIN + 2 * RES_W + RES_GAP, 3)
 CAP_W = round(WIDTH - 1.2, 3)
-CAP_L = round(round(100.0 / CAP_W / 0.005) * 0.005, 3)   # 100 um2, as 10 x 10 um
-CAP_GAP = 1.42                 # bottom plates 0.22 apart
+# The two bias filters' bottom plates are each over 10 um wide and face each
+# other along 12.32 um, so they must lie 0.6 um apart (M5.f); the two
+# capacitors and that gap fill the 19.41 um under Cf's band, which leaves
+# each 97.9 um2.
+CAP_L = 8.805
+CAP_GAP = 1.8                  # bottom plates 0.6 apart
 CF_SIDE = 1.83
 C1_BOTTOM = 0.6
 C2_BOTTOM = round(C1_BOTTOM + CAP_L + CAP_GAP, 3)

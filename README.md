@@ -95,6 +95,10 @@ is the circuit's and not only its wiring's. The model's figures come from the mo
 the same CI run (albpixelfront/model_bench.py). Each drawn
 block, and the channel, has its own configuration (signoff/BLOCK.toml, kind
 analog) with zero DRC errors, an LVS match and one row on the cell alone.
+`make spacing` (layout/spacing.py) also takes the kit's wide-metal spacing
+rules M1.e, M1.f, Mn.e and Mn.f on every drawn cell, since the kit's deck
+that signoff's drc check runs does not see them between two wide lines
+(docs/design-notes.md, "Filter plates' spacing").
 
 ## Getting started
 
@@ -109,10 +113,11 @@ make typ          # the whole channel at typical: hit, noise and power
 make corners      # every transistor row's bench at the four corners: docs/records/corners.md
 make mc           # the fixed-seed mismatch run, each seed trimmed: docs/records/mismatch.md
 make layout       # draws every block, then the channel: build/gds/CELL.gds
+make spacing      # the kit's wide-metal spacing rules on every drawn cell
 make extract      # extracts them, prints the wiring between blocks, hit and noise on the extracted channel
 python3 -m albpixelfront.model --charge 4000 --leak 5n   # time over threshold, threshold and noise from the model
 make datasheet    # docs/datasheet.md and its plots, from runs it makes
-make test         # what CI runs: the unit tests, make layout, then signoff run on each configuration
+make test         # what CI runs: the unit tests, make layout, make spacing, then signoff run on each configuration
 ```
 
 The model command takes `--corner` (tt, slow_cold, slow_hot, fast_cold),
@@ -222,9 +227,10 @@ the same run, and the three loops' phase margins with no leakage, the
 Krummenacher loop's also at fast devices hot. Planted faults: a slip in the
 DAC's schematic and one in its layout script (caught by LVS,
 signoff/tdac.toml), one in the bias block's schematic (LVS,
-signoff/bias.toml), and the Krummenacher tail line tied to the
+signoff/bias.toml), the Krummenacher tail line tied to the
 discriminator's at the top level (caught by the power row; it also moves the
-model's fit).
+model's fit), and the amplifier's two filter plates 0.22 um apart (caught by
+make spacing, signoff/csa.toml).
 
 The design-review findings and the tests that answer them are in
 docs/review.md, design failures and their fixes in docs/design-notes.md, and

@@ -500,8 +500,8 @@ tt, 5.57 at slow_cold, 7.12 at fast_cold.
 Metal5 around each plate and 1.64 um between top plates, two 10 um squares
 and Cf need 26.2 um of height, and each top plate at its own potential
 needs a tower beside the supply plate. Fix: xcp and xcb drawn 11.12 x
-8.995 um (100.0 um2, the same area) with VDD as their top plate, one
-TopMetal1 sheet over both and one tower; each filtered bias net is the
+8.805 um (97.9 um2; "Filter plates' spacing" below) with VDD as their top
+plate, one TopMetal1 sheet over both and one tower; each filtered bias net is the
 bottom plate of its capacitor and reaches it by a Via4 in the plate's
 margin. The schematic lists VDD first (the top plate) and the drawn sizes.
 
@@ -529,6 +529,20 @@ whole top metal at 1.64 um of height.
 
 **Metal2 area at CG.** The CG via's pad was 0.09 um2 (M2.d, 0.144 um2).
 Fix: the pad runs 0.25 um further up.
+
+**Filter plates' spacing.** The two filter capacitors' Metal5 bottom
+plates, each over 10 um wide, faced each other along 12.32 um only 0.22 um
+apart, where M5.e asks for 0.24 um and M5.f for 0.6 um. The kit's deck that
+signoff's drc check runs reported neither: it takes the separation between
+Metal5 and its own wide part with KLayout's shielding on, and the pair of
+two wide plates gave nothing (the same separation without shielding gives
+both). Fix: the plates 0.6 um apart and each capacitor 0.19 um shorter,
+11.12 x 8.805 um (97.9 um2, about 147 fF, filter corner 3.6 MHz), so that the
+block keeps its 24.16 um. A block 0.38 um taller instead lifted the
+csaout strip over it onto the discriminator's Metal3, where channel.py
+stopped. `make spacing` (layout/spacing.py) takes the four wide-metal rules
+without shielding on every drawn cell; it catches the planted fault
+tests/faults/csa_filter_plates_close.patch (signoff/csa.toml).
 
 **Gain lost to the capacitor's edge.** The extraction gives 0.27 fF from
 IN to FB beside the MIM device itself, about 5 % of Cf; moving the IN tab
