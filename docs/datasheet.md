@@ -51,40 +51,40 @@ extracted: the drawn channel, extracted with its wiring capacitance, simulated w
 
 | figure | value | limit | kind | run |
 |---|---|---|---|---|
-| Amplifier gain, 1000 e- calibration hit | 20.86 uV/e- |  | extracted | pulses |
-| Amplifier peak, 20000 e- | 403 mV |  | extracted | pulses |
+| Amplifier gain, 1000 e- calibration hit | 20.83 uV/e- |  | extracted | pulses |
+| Amplifier peak, 20000 e- | 402 mV |  | extracted | pulses |
 | VTHR for a 1000 e- threshold, code 8 | 0.6202 V |  | extracted | tot_charge |
-| Time over threshold, 2000 e- | 82.0 ns |  | extracted | tot_charge |
-| Time over threshold, 2000 e- | 71.0 ns |  | model | model |
-| Time over threshold, 10000 e- | 185.8 ns |  | extracted | tot_charge |
+| Time over threshold, 2000 e- | 82.1 ns |  | extracted | tot_charge |
+| Time over threshold, 2000 e- | 71.1 ns |  | model | model |
+| Time over threshold, 10000 e- | 186.0 ns |  | extracted | tot_charge |
 | Time over threshold, 10000 e- | 189.5 ns |  | model | model |
-| Time over threshold, 20000 e- | 327.5 ns |  | extracted | tot_charge |
+| Time over threshold, 20000 e- | 327.7 ns |  | extracted | tot_charge |
 | Time over threshold, 20000 e- | 325.8 ns |  | model | model |
-| ENC at tt | 151.8 e- rms | at most 180 | extracted | noise |
-| ENC at slow_cold | 150.5 e- rms | at most 180 | extracted | noise |
-| ENC at slow_hot | 165.6 e- rms | at most 180 | extracted | noise |
-| ENC at fast_cold | 142.5 e- rms | at most 180 | extracted | noise |
-| Trim step (LSB), tt | 190 e- (3.97 mV) |  | extracted | dac |
-| Trim range about mid-scale, tt | +/-1428 e- | at least 600 | extracted | dac |
-| Largest DNL, tt | 0.111 LSB | at most 0.5 | extracted | dac |
-| Threshold before trim, mean / sigma of 30 | 1098 / 259.9 e- | reported | extracted | trim |
-| Threshold after trim at 27 C, 1.2 V, mean / sigma | 973 / 56.8 e- | sigma at most 100 | extracted | trim |
-| Threshold after trim at 0 C, 1.08 V, mean / sigma | 975 / 56.9 e- | sigma at most 100 | extracted | trim |
-| Threshold after trim at 0 C, 1.32 V, mean / sigma | 1004 / 56.9 e- | sigma at most 100 | extracted | trim |
-| Threshold after trim at 70 C, 1.08 V, mean / sigma | 926 / 60.4 e- | sigma at most 100 | extracted | trim |
-| Threshold after trim at 70 C, 1.32 V, mean / sigma | 964 / 66.2 e- | sigma at most 100 | extracted | trim |
+| ENC at tt | 152.0 e- rms | at most 180 | extracted | noise |
+| ENC at slow_cold | 150.7 e- rms | at most 180 | extracted | noise |
+| ENC at slow_hot | 165.8 e- rms | at most 180 | extracted | noise |
+| ENC at fast_cold | 142.7 e- rms | at most 180 | extracted | noise |
+| Trim step (LSB), tt | 191 e- (3.97 mV) |  | extracted | dac |
+| Trim range about mid-scale, tt | +/-1430 e- | at least 600 | extracted | dac |
+| Largest DNL, tt | 0.110 LSB | at most 0.5 | extracted | dac |
+| Threshold before trim, mean / sigma of 30 | 951 / 269.0 e- | reported | extracted | trim |
+| Threshold after trim at 27 C, 1.2 V, mean / sigma | 988 / 57.3 e- | sigma at most 100 | extracted | trim |
+| Threshold after trim at 0 C, 1.08 V, mean / sigma | 979 / 59.4 e- | sigma at most 100 | extracted | trim |
+| Threshold after trim at 0 C, 1.32 V, mean / sigma | 1017 / 55.8 e- | sigma at most 100 | extracted | trim |
+| Threshold after trim at 70 C, 1.08 V, mean / sigma | 946 / 63.8 e- | sigma at most 100 | extracted | trim |
+| Threshold after trim at 70 C, 1.32 V, mean / sigma | 993 / 65.8 e- | sigma at most 100 | extracted | trim |
 
 ### Runs
 
-Every run on the tree `e71a872-dirty` (`git describe --always --dirty`); 11 min wall and 25 min CPU in all. This page and its plots were written from them on the tree `e71a872-dirty`.
+Every run on the tree `a2caa90` (`git describe --always --dirty`); 4 min wall and 21 min CPU in all. This page and its plots were written from them on the tree `a2caa90-dirty`.
 
 | run | command | wall |
 |---|---|---|
-| pulses | `signoff sim build/datasheet/datasheet.toml pulses --corner tt --samples 0 -j 1 --out build/datasheet/pulses` | 3.2 min |
-| tot_charge | `signoff sim build/datasheet/datasheet.toml tot_charge --corner tt --samples 0 -j 1 --out build/datasheet/tot_charge` | 3.9 min |
-| dac | `signoff sim signoff/albpixelfront.toml dac --corner tt --samples 0 -j 1 --out build/datasheet/dac` | 1.4 min |
-| noise | `signoff sim signoff/albpixelfront.toml noise --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 1 --out build/datasheet/noise` | 1.0 min |
-| trim | `signoff sim signoff/albpixelfront.toml trim --corner tt -j 3 --out build/datasheet/trim` | 10.9 min |
+| pulses | `signoff sim build/datasheet/datasheet.toml pulses --corner tt --samples 0 -j 1 --out build/datasheet/pulses` | 1.4 min |
+| tot_charge | `signoff sim build/datasheet/datasheet.toml tot_charge --corner tt --samples 0 -j 1 --out build/datasheet/tot_charge` | 1.9 min |
+| dac | `signoff sim signoff/albpixelfront.toml dac --corner tt --samples 0 -j 1 --out build/datasheet/dac` | 0.7 min |
+| noise | `signoff sim signoff/albpixelfront.toml noise --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 1 --out build/datasheet/noise` | 0.4 min |
+| trim | `signoff sim signoff/albpixelfront.toml trim --corner tt -j 6 --out build/datasheet/trim` | 4.5 min |
 | model | `python3 -m albpixelfront.datasheet` evaluates `albpixelfront.model` at the tot_charge run's VTHR; its parameters come from `the model bench of signoff run signoff/albpixelfront.toml on the tree of commit 6f63501` | |
 
 The runs pulses and tot_charge use `build/datasheet/datasheet.toml`, the project's configuration with the two datasheet benches `benches/pulses.sp` and `benches/tot_charge.sp`.
@@ -95,13 +95,13 @@ The runs pulses and tot_charge use `build/datasheet/datasheet.toml`, the project
 
 ![CSA pulses](datasheet/pulses.png)
 
-The amplifier output for hits of 1000 (21 mV), 2000 (42 mV), 5000 (102 mV), 10000 (205 mV), 20000 (403 mV) e- (peak over baseline) at the 1000 e- threshold, as in use: a hit over the threshold fires the discriminator, and OUT holds the leakage compensation for the hit. The return at constant current gives the linear fall that makes time over threshold grow with charge.
+The amplifier output for hits of 1000 (21 mV), 2000 (41 mV), 5000 (102 mV), 10000 (205 mV), 20000 (402 mV) e- (peak over baseline) at the 1000 e- threshold, as in use: a hit over the threshold fires the discriminator, and OUT holds the leakage compensation for the hit. The return at constant current gives the linear fall that makes time over threshold grow with charge.
 
 ### Time over threshold
 
 ![Time over threshold](datasheet/tot.png)
 
-OUT's width against charge from the transistors and from the model, both at the VTHR that the tot_charge run found for a 1000 e- threshold. The model is 13 % off the transistors at 2000 e-, its worst, and 2.0 % at 10000 e-.
+OUT's width against charge from the transistors and from the model, both at the VTHR that the tot_charge run found for a 1000 e- threshold. The model is 13 % off the transistors at 2000 e-, its worst, and 1.9 % at 10000 e-.
 
 ### Noise
 
