@@ -236,16 +236,17 @@ The design-review findings and the tests that answer them are in
 docs/review.md, design failures and their fixes in docs/design-notes.md, and
 the operating-point headroom of every device in docs/headroom.md.
 
-`.ci/run` on a clean clone of commit 38b34c3 with an empty HOME, restricted
-to two cores (`taskset -c 0,1`), took 23 min 7 s of wall time and 45.6
-core-minutes (user 2715 s, system 21 s, from GNU time), while the schematic
-record ran on the other six cores for its first 2.5 minutes (load 2 to 5).
-On all eight cores of an otherwise idle machine, the same on commit 1594b6d
-(which adds only the schematic record) took 6 min 8 s and 41.0
-core-minutes (user 2446 s, system 17 s). Both exited 0: every small
+`.ci/run` on a clean clone of commit 466a568 with an empty HOME, restricted
+to two cores (`taskset -c 0,1`), took 25 min 55 s of wall time and 51.0
+core-minutes (user 3019 s, system 42 s, from GNU time), while the schematic
+record ran on the other six cores within its first 5 minutes. On all eight
+cores of an otherwise idle machine, the same on commit 55209b1 (which
+changes only documents: the records, the datasheet, README, review.md and
+a reason in signoff/pending) took 8 min 28 s and 53.7
+core-minutes (user 3178 s, system 44 s). Both exited 0: every small
 configuration ended SIGNOFF PASS, the channel's SIGNOFF OPEN on its pending
 rows, and 196 unit tests passed. On two cores `.ci/run` is within 70
-minutes with about 45 minutes to spare for the double column's runs.
+minutes with about 44 minutes to spare for the double column's runs.
 
 The channel's benches were made cheaper first, on the old circuit
 (docs/records/ci-speed.md, albpixelfront/ci_speed.py): each transient runs
