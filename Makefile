@@ -32,7 +32,7 @@ layout:
 
 # the kit's wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f) on every drawn
 # cell and the channel, which the kit's deck that signoff's drc check runs
-# does not see between two wide lines (layout/spacing.py)
+# can miss between two wide lines (layout/spacing.py)
 spacing:
 	$(KLAYOUT) -zz -rd cells="$(DRAWN) channel" -r layout/spacing.py
 

@@ -6,11 +6,12 @@
 #
 # The kit's KLayout deck, which signoff's drc check runs, measures each of
 # these as the separation between the metal and its wide part, with
-# KLayout's default shielding. Between two wide lines that finds nothing:
-# the csa's two 12.32 x 10.195 um filter plates 0.22 um apart gave no
-# M5.e or M5.f from the deck, and both from the same separation without
-# shielding. This script makes that separation without shielding, on the
-# flattened, merged metal of each cell named, and fails on any pair.
+# KLayout's default shielding, which can hide a pair of two wide lines: two
+# 12.32 x 10.195 um Metal5 plates 0.22 um apart give no M5.e or M5.f from
+# the deck, and both from the same separation without shielding (the
+# planted fault tests/faults/csa_filter_plates_close.patch). This script
+# makes that separation without shielding, on the flattened, merged metal
+# of each cell named, and fails on any pair.
 #
 #   klayout -zz -rd cells="csa krum channel" -r layout/spacing.py
 import json

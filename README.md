@@ -97,7 +97,7 @@ block, and the channel, has its own configuration (signoff/BLOCK.toml, kind
 analog) with zero DRC errors, an LVS match and one row on the cell alone.
 `make spacing` (layout/spacing.py) also takes the kit's wide-metal spacing
 rules M1.e, M1.f, Mn.e and Mn.f on every drawn cell, since the kit's deck
-that signoff's drc check runs does not see them between two wide lines
+that signoff's drc check runs can miss them between two wide lines
 (docs/design-notes.md, "Filter plates' spacing").
 
 ## Getting started
@@ -240,7 +240,7 @@ the operating-point headroom of every device in docs/headroom.md.
 to two cores (`taskset -c 0,1`), took 25 min 55 s of wall time and 51.0
 core-minutes (user 3019 s, system 42 s, from GNU time), while the schematic
 record ran on the other six cores within its first 5 minutes. On all eight
-cores of an otherwise idle machine, the same on commit 55209b1 (which
+cores of an otherwise idle machine, the same on commit a74b9bb (which
 changes only documents: the records, the datasheet, README, review.md and
 a reason in signoff/pending) took 8 min 28 s and 53.7
 core-minutes (user 3178 s, system 44 s). Both exited 0: every small
