@@ -240,10 +240,11 @@ the operating-point headroom of every device in docs/headroom.md.
 to two cores (`taskset -c 0,1`), took 25 min 55 s of wall time and 51.0
 core-minutes (user 3019 s, system 42 s, from GNU time), while the schematic
 record ran on the other six cores within its first 5 minutes. On all eight
-cores of an otherwise idle machine, the same on commit a74b9bb (which
-changes only documents: the records, the datasheet, README, review.md and
-a reason in signoff/pending) took 8 min 28 s and 53.7
-core-minutes (user 3178 s, system 44 s). Both exited 0: every small
+cores of an otherwise idle machine, the same on commit 3bed120 (which
+changes only documents and comments: the records, the datasheet, README,
+review.md, a reason in signoff/pending, layout/spacing.py's and the
+Makefile's comments) took 8 min 14 s and 53.6 core-minutes (user 3170 s,
+system 44 s). Both exited 0: every small
 configuration ended SIGNOFF PASS, the channel's SIGNOFF OPEN on its pending
 rows, and 196 unit tests passed. On two cores `.ci/run` is within 70
 minutes with about 44 minutes to spare for the double column's runs.
