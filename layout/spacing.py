@@ -20,7 +20,9 @@ import sys
 
 import pya
 
-METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import LAYERS, METALS  # noqa: E402
+
 TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
@@ -65,13 +67,15 @@ def misses(path, values):
     top = layout.top_cell()
     dbu = layout.dbu
     found = []
-    for name, (number, datatype) in METALS.items():
-        index = layout.find_layer(number, datatype)
+    drawn = 0
+    for name in METALS:
+        index = layout.find_layer(*LAYERS[name])
         if index is None:
             continue
         metal = pya.Region(top.begin_shapes_rec(index))
         metal.merge()
-        prefix = "M1" if name == "Metal1" else "Mn"
+        drawn += 0 if metal.is_empty() else 1
+        prefix = "M1" if name == "m1" else "Mn"
         for letter in ("e", "f"):
             space, width, run = values[(prefix, letter)]
             half = round(width / 2 / dbu)
@@ -89,6 +93,8 @@ def misses(path, values):
                 centre = box.center()
                 found.append((f"M{name[-1]}.{letter}", pair.distance() * dbu,
                               centre.x * dbu, centre.y * dbu, space))
+    if not drawn:
+        stop(f"{path} holds no metal on Metal1 to Metal5: not a drawn cell")
     return found
 
 

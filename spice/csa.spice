@@ -18,7 +18,7 @@ xcf IN FB cap_cmim w=1.83u l=1.83u $ 5 fF: about 22 uV per electron at the outpu
 * the low-pass no bias device is among the ten largest noise sources at the
 * output at tt (noise bench).
 xrp VBP vbpf VSS rhigh w=0.5u l=11.9u b=7 $ 300 kohm: eight 11.9 um stripes, 100 um with the bends
-xcp VDD vbpf cap_cmim w=11.12u l=8.805u $ 147 fF, 3.6 MHz with xrp; 97.9 um2 shaped to the block, VDD on top
+xcp VDD vbpf cap_cmim w=11.12u l=8.805u $ 148 fF (ngspice, cap_typ), 3.6 MHz with xrp; 97.9 um2 shaped to the block, VDD on top
 xrb VBPB vbpbf VSS rhigh w=0.5u l=11.9u b=7 $ 300 kohm, as xrp
-xcb VDD vbpbf cap_cmim w=11.12u l=8.805u $ 147 fF, 3.6 MHz with xrb, as xcp
+xcb VDD vbpbf cap_cmim w=11.12u l=8.805u $ 148 fF, 3.6 MHz with xrb, as xcp
 .ends csa

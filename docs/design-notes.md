@@ -501,9 +501,9 @@ Metal5 around each plate and 1.64 um between top plates, two 10 um squares
 and Cf need 26.2 um of height, and each top plate at its own potential
 needs a tower beside the supply plate. Fix: xcp and xcb drawn 11.12 x
 8.805 um (97.9 um2; "Filter plates' spacing" below) with VDD as their top
-plate, one TopMetal1 sheet over both and one tower; each filtered bias net is the
-bottom plate of its capacitor and reaches it by a Via4 in the plate's
-margin. The schematic lists VDD first (the top plate) and the drawn sizes.
+plate, one TopMetal1 sheet over both and one tower; each filtered bias net
+is the bottom plate of its capacitor and reaches it by a Via4 in the
+plate's margin. The schematic lists VDD first (the top plate) and the drawn sizes.
 
 **Bent resistor length.** The resistors are rhigh cells of eight 11.9 um
 stripes (b = 7); the schematic gives l = 11.9u, b = 7, which the model
@@ -537,12 +537,19 @@ signoff's drc check runs reported neither: it takes the separation between
 Metal5 and its own wide part with KLayout's shielding on, and the pair of
 two wide plates gave nothing (the same separation without shielding gives
 both). Fix: the plates 0.6 um apart and each capacitor 0.19 um shorter,
-11.12 x 8.805 um (97.9 um2, about 147 fF, filter corner 3.6 MHz), so that the
-block keeps its 24.16 um. A block 0.38 um taller instead lifted the
+11.12 x 8.805 um (97.9 um2; 148.5 fF against 151.6 fF in an ngspice AC run
+of cap_cmim at cap_typ; with 300 kohm the corner goes from 3.5 to 3.6 MHz),
+so that the block keeps its 24.16 um. A block 0.38 um taller instead lifted the
 csaout strip over it onto the discriminator's Metal3, where channel.py
 stopped. `make spacing` (layout/spacing.py) takes the four wide-metal rules
 without shielding on every drawn cell; it catches the planted fault
-tests/faults/csa_filter_plates_close.patch (signoff/csa.toml).
+tests/faults/csa_filter_plates_close.patch (signoff/csa.toml). Off the
+locked corners, noise and stab at ff, 70 C, 1.08 and 1.32 V and at
+slow_cold, each at 0 and 10 nA, moved ENC by at most 0.24 e- and the phase
+margins by at most 0.16 deg against commit 51e36d6 (`signoff sim
+signoff/albpixelfront.toml noise stab` on commits 3bed120 and 51e36d6):
+ENC at most 163.3 e- (ff, 70 C, 1.08 V, 10 nA), Krummenacher margin at
+least 53.9 deg (ff, 70 C, 1.32 V, no leakage), as before.
 
 **Gain lost to the capacitor's edge.** The extraction gives 0.27 fF from
 IN to FB beside the MIM device itself, about 5 % of Cf; moving the IN tab

@@ -73,4 +73,4 @@ extracted netlist by hand to try a remedy before drawing it
 | R13 | Records on older circuits | the mismatch, crossings, spread and hysteresis records named commits before the drawn channel; 283 e- rms untrimmed over the CI run's 30 seeds of 8a99921 against 265 e- over 100 samples of an older circuit | rerun on the final circuit | `make mc`, `make crossings`, `make spread`, `make hysteresis` | `make mc` (docs/records/mismatch.md, commit 49c817c): untrimmed 260.9 e- rms and trimmed 54.9 e- rms over 100 samples, no sample at the end of the trim's reach, worst DNL 0.264 LSB. The CI run's 30 seeds of the same circuit give 259.9 e- rms, so here 30 seeds and 100 agree within 0.4 %; a sigma from 30 samples is uncertain by about 13 %, and the old 283 against 265 e- (7 % apart, on two different circuits) sits inside that; the candidates named before (the bias block's two-finger devices sharing a draw) were not separated. `make crossings` (docs/records/crossings.md, commit 3cb2b77, the circuit of e71a872): every row met at ten of the eleven crossings, including the undershoot and refire rows' own figures there; at ss, 0 C, 1.32 V the hit, tot and two-hit benches gave no figure, since their calibration run started with the amplifier output at the supply (a second operating point that the opening check, at its own VTHR, did not meet), so 8 rows are unmeasured there and the crossing is in signoff/pending. `make spread` did not write its record: one of its 20 samples (sample 10, `signoff sim records/spread.toml spread --schematic --samples 20` on commit e71a872) found OUT crossing VDD/2 three times within 40 uV of its DC sweep, which the trip measurement refuses, so signoff kept no value of any group; the one-crossing rule was not relaxed, and the record of commit bea93a6 stays, naming that commit. `make hysteresis` (docs/records/hysteresis.md, commit a6e3879, the circuit of e71a872): with 151 e- rms of seeded noise at IN, no hit of 2000 or 10000 e- fired twice and none was missed. |
 | R14 | Stability bench excited through the injection source | krum_stability 102.3 deg at tt | benches/stab.sp sets vinj_ac 0 | stab, corners and crossings, 0 and 10 nA, commit 9317690 | Met: least krum, 53.9 deg (ff, 70 C, 1.32 V, no leakage) |
 | R15 | Time-over-threshold spread from an older circuit | M6's 11.0 % rms is of commit 4201865, before Mb was half of Ma | withdrawn from docs/krummenacher.md | none | Not measured on this circuit |
-| R16 | Wide-metal spacing that the drc check missed | csa and channel: M5.e and M5.f, the filter plates 0.22 um apart (commit 51e36d6) | plates 0.6 um apart; filter capacitors 11.12 x 8.805 um | make spacing in CI; planted fault in signoff/csa.toml | Met: no pair in any drawn cell, the fault caught, every small configuration SIGNOFF PASS (CI run of commit 466a568) |
+| R16 | Wide-metal spacing that the drc check missed | csa and channel: M5.e and M5.f, the filter plates 0.22 um apart (commit 51e36d6) | plates 0.6 um apart; filter capacitors 11.12 x 8.805 um | make spacing in CI; planted fault in signoff/csa.toml; noise and stab at ff 70 C both supplies and slow_cold, 0 and 10 nA, against 51e36d6 | Met: no pair in any drawn cell, the fault caught, every small configuration SIGNOFF PASS (CI run of commit 466a568); ENC within 0.24 e- and margins within 0.16 deg off the corners |
