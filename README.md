@@ -236,18 +236,15 @@ The design-review findings and the tests that answer them are in
 docs/review.md, design failures and their fixes in docs/design-notes.md, and
 the operating-point headroom of every device in docs/headroom.md.
 
-`.ci/run` on a clean clone of commit 466a568 with an empty HOME, restricted
-to two cores (`taskset -c 0,1`), took 25 min 55 s of wall time and 51.0
-core-minutes (user 3019 s, system 42 s, from GNU time), while the schematic
-record ran on the other six cores within its first 5 minutes. On all eight
-cores of an otherwise idle machine, the same on commit 3bed120 (which
-changes only documents and comments: the records, the datasheet, README,
-review.md, a reason in signoff/pending, layout/spacing.py's and the
-Makefile's comments) took 8 min 14 s and 53.6 core-minutes (user 3170 s,
-system 44 s). Both exited 0: every small
-configuration ended SIGNOFF PASS, the channel's SIGNOFF OPEN on its pending
-rows, and 196 unit tests passed. On two cores `.ci/run` is within 70
-minutes with about 44 minutes to spare for the double column's runs.
+`.ci/run` on a clean clone of commit 03f733d with an empty HOME, restricted
+to two cores (`taskset -c 0,1`) on an otherwise idle machine, took 25 min
+38 s of wall time and 50.4 core-minutes (user 2979 s, system 43 s, from GNU
+time). On all eight cores of the same idle machine, the same commit took
+7 min 55 s and 51.9 core-minutes (user 3067 s, system 44 s). Both exited 0:
+every small configuration ended SIGNOFF PASS, the channel's SIGNOFF OPEN on
+its pending rows, and 196 unit tests passed. On two cores `.ci/run` is
+within 70 minutes with about 44 minutes to spare for the double column's
+runs.
 
 The channel's benches were made cheaper first, on the old circuit
 (docs/records/ci-speed.md, albpixelfront/ci_speed.py): each transient runs
